@@ -3,49 +3,11 @@
 * detect.sp  self-test decision running and disabled, ADCW 7
 * ------------------------------------------------------------------------------
 
-.include $ROOT/spice/vco12_rf.spice
-.include $ROOT/spice/tank_line.spice
-
 * ADCW 7 at the low VTUNE end gives the smallest tank amplitude (0.37 V
 * peak at slow_hot against 0.40 V at the high end).
-.param vtune   = 0.1
-.param enable  = 1
-.param edge    = 50p
-
-* supply and references
-vdd     vdd       0  {vdd}
-iref    vdd       iref_pin   100u
-vth     vth_src   0  1.0
-rth     vth_src   vth_pin    100
-vtune   vtune_src 0  {vtune}
-rtune   vtune_src vtune_pin  1k
-
-* all seven strip groups on
-vtherm  therm_src 0  {vdd}
-rtherm0 therm_src therm0     1k
-rtherm1 therm_src therm1     1k
-rtherm2 therm_src therm2     1k
-rtherm3 therm_src therm3     1k
-rtherm4 therm_src therm4     1k
-rtherm5 therm_src therm5     1k
-rtherm6 therm_src therm6     1k
-
-* logic pins through 50 ohm
-ven     en_src    0  pwl(0 0 0.5n 0 {0.5n + edge} {enable * vdd})
-ren     en_src    en_pin     50
-vtest   test_src  0  pwl(0 0 0.5n 0 {0.5n + edge} {vdd})
-rtest   test_src  test_pin   50
-vclk    clk_src   0  pulse(0 {vdd} 5n {edge} {edge} {5n - edge} 10n)
-rclk    clk_src   clk_pin    50
-
-* analog part of the macro
-xdut vdd 0 vtune_pin iref_pin vth_pin en_pin clk_pin test_pin
-+ therm0 therm1 therm2 therm3 therm4 therm5 therm6 outp outn cmp vco12_rf
-
-* doubler input and sequencer wire
-xloadp  outp  0  cparasitic c=40f
-xloadn  outn  0  cparasitic c=40f
-xloadc  cmp   0  cparasitic c=5f
+.param code = 7  vtune = 0.1
+.param en_low = 0  en_high = 1  en_on = 0.5n  test_on = 0.5n  clk_on = 5n
+.include $ROOT/benches/rf_part.spice
 
 .csparam supply = {vdd}
 
@@ -88,7 +50,7 @@ end
 
 * ------------------------------------------------------------------ disabled
 setplot const
-alterparam enable = 0
+alterparam en_high = 0
 reset
 let off_m1 = 1e30
 let off_m2 = 1e30

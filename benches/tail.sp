@@ -10,39 +10,9 @@ vco12 tail bench
 * 1.6 V, because at 1.08 V the enable switch clips the mirror drain near
 * 0.4 V and the line could not be drawn.
 
-.include $ROOT/spice/vco12_rf.spice
-.include $ROOT/spice/tank_line.spice
-
-* ------------------------------------------------------------------ supply and references
-Vdd      VDD      0        {vdd}
-Iref     VDD      IREF     100u
-Vth      VTHS     0        1.00
-Rth      VTHS     VTH      1k
-Ven      ENS      0        {vdd}
-Ren      ENS      EN       1k
-Vtest    TESTS    0        0
-Rtest    TESTS    TEST     1k
-Vclk     CLKS     0        0
-Rclk     CLKS     CLK      1k
-Vtune    VTUNES   0        0.1
-Rtune    VTUNES   VTUNE    1k
-
-* ------------------------------------------------------------------ ADCW 7
-Vband    BAND     0        {vdd}
-Rb0      BAND     THERM0   1k
-Rb1      BAND     THERM1   1k
-Rb2      BAND     THERM2   1k
-Rb3      BAND     THERM3   1k
-Rb4      BAND     THERM4   1k
-Rb5      BAND     THERM5   1k
-Rb6      BAND     THERM6   1k
-
-* ------------------------------------------------------------------ running macro
-xdut VDD 0 VTUNE IREF VTH EN CLK TEST
-+ THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 OUTP OUTN CMP vco12_rf
-
-XloadP   OUTP     0        cparasitic  c=40f
-XloadN   OUTN     0        cparasitic  c=40f
+.param code = 7  vtune = 0.1
+.param en_low = 1  en_high = 1  en_on = 1u  test_on = 1u  clk_on = 1u
+.include $ROOT/benches/rf_part.spice
 
 * the tank is symmetric, so a small differential start is set
 .ic v(xdut.tp)={vdd+0.02} v(xdut.tn)={vdd-0.02}

@@ -3,48 +3,9 @@ vco12 tune bench
 * tune.sp  band edges, order, overlap and output swing
 * ------------------------------------------------------------------------------
 
-.include $ROOT/spice/vco12_rf.spice
-.include $ROOT/spice/tank_line.spice
-
-.param vtune = 0.1
-.param b0 = 0  b1 = 0  b2 = 0  b3 = 0  b4 = 0  b5 = 0  b6 = 0
-
-* ------------------------------------------------------------------ supply and references
-Vdd      VDD      0        {vdd}
-Iref     VDD      IREF     100u
-Vth      VTHS     0        1.00
-Rth      VTHS     VTH      1k
-Ven      ENS      0        {vdd}
-Ren      ENS      EN       1k
-Vtest    TESTS    0        0
-Rtest    TESTS    TEST     1k
-Vclk     CLKS     0        0
-Rclk     CLKS     CLK      1k
-Vtune    VTUNES   0        {vtune}
-Rtune    VTUNES   VTUNE    1k
-
-* ------------------------------------------------------------------ band select
-Vb0      B0       0        {b0*vdd}
-Vb1      B1       0        {b1*vdd}
-Vb2      B2       0        {b2*vdd}
-Vb3      B3       0        {b3*vdd}
-Vb4      B4       0        {b4*vdd}
-Vb5      B5       0        {b5*vdd}
-Vb6      B6       0        {b6*vdd}
-Rb0      B0       THERM0   1k
-Rb1      B1       THERM1   1k
-Rb2      B2       THERM2   1k
-Rb3      B3       THERM3   1k
-Rb4      B4       THERM4   1k
-Rb5      B5       THERM5   1k
-Rb6      B6       THERM6   1k
-
-* ------------------------------------------------------------------ macro and doubler load
-xdut VDD 0 VTUNE IREF VTH EN CLK TEST
-+ THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 OUTP OUTN CMP vco12_rf
-
-XloadP   OUTP     0        cparasitic  c=40f
-XloadN   OUTN     0        cparasitic  c=40f
+.param code = 0  vtune = 0.1
+.param en_low = 1  en_high = 1  en_on = 1u  test_on = 1u  clk_on = 1u
+.include $ROOT/benches/rf_part.spice
 
 * the tank is symmetric, so a small differential start is set
 .ic v(xdut.tp)={vdd+0.02} v(xdut.tn)={vdd-0.02}
@@ -69,41 +30,7 @@ foreach end 0 1
   end
   let code = 0
   while code < 8
-    if code > 0
-      alterparam b0 = 1
-    else
-      alterparam b0 = 0
-    end
-    if code > 1
-      alterparam b1 = 1
-    else
-      alterparam b1 = 0
-    end
-    if code > 2
-      alterparam b2 = 1
-    else
-      alterparam b2 = 0
-    end
-    if code > 3
-      alterparam b3 = 1
-    else
-      alterparam b3 = 0
-    end
-    if code > 4
-      alterparam b4 = 1
-    else
-      alterparam b4 = 0
-    end
-    if code > 5
-      alterparam b5 = 1
-    else
-      alterparam b5 = 0
-    end
-    if code > 6
-      alterparam b6 = 1
-    else
-      alterparam b6 = 0
-    end
+    alterparam code = $&code
     reset
 
     * 3 ns to settle, then 20 periods
