@@ -2,10 +2,10 @@
 * tank_line.spice  lumped differential line with seven strip groups
 * ------------------------------------------------------------------------------
 *
-* The line is two TopMetal1 conductors, 48 um wide at 20 um spacing and
-* 1010 um long, shorted to VDD at the far end. Strips 1 um wide at 1 um
+* The line is two TopMetal1 conductors, 63 um wide at 20 um spacing and
+* 994 um long, shorted to VDD at the far end. Strips 1 um wide at 1 um
 * spacing cross under each conductor on Metal1 to Metal4, odd layers shifted
-* by 1 um. Strip columns are dealt to the seven groups in turn (72 columns
+* by 1 um. Strip columns are dealt to the seven groups in turn (71 columns
 * each), so every group spans the whole line and all steps are equal. Each
 * strip is cut between the conductors into a P half and an N half.
 *
@@ -19,26 +19,30 @@
 *   Metal2 to silicon       adds TMET1 + TILD1           2.00 um   18.2 aF/um2
 *
 * Metal4 strips take half of the conductor area and Metal3 strips the other
-* half, so a group half couples 15.9 aF/um2 over 6912 um2, or 110 fF. The line
-* voltage rises linearly from the tap, so the coupling referred to the
-* terminals is one third of that, 36.6 fF. Metal1 and Metal2 face the
-* silicon with 26.5 aF/um2 (183 fF), but the substrate relaxes near 3 GHz
+* half, so a group half couples 15.9 aF/um2 over 8946 um2, or 142 fF. The
+* line voltage rises linearly from the tap, so the coupling referred to the
+* terminals is one third of that, 47.4 fF. Metal1 and Metal2 face the
+* silicon with 26.5 aF/um2 (237 fF), but the substrate relaxes near 3 GHz
 * and acts as a dielectric at 12 GHz. Its capacitance to the tie ring beside
-* the line, about 0.1 fF per um of line shared by seven groups (14.4 fF),
+* the line, about 0.1 fF per um of line shared by seven groups (14.2 fF),
 * is in series, which leaves 13.4 fF to VSS.
 *
 * Inductance of coplanar strips, mu0 K(k) / K(k') with k = s / (s + 2w) =
-* 0.172, is 0.629 nH/mm, or 0.636 nH differential. The series loss sets
+* 0.137, is 0.586 nH/mm, or 0.582 nH differential. The series loss sets
 * Q = 12 at 12 GHz. Self and mutual capacitance of the conductors, about
 * 0.02 fF/um each, are referred to the terminals in the same way.
+*
+* The conductors are wider than the first plan's 48 um so that each strip
+* group couples more, because the band step and the tuning range grow as
+* the square of that coupling while the switch capacitance stays put.
 
 .subckt tank_line TP TN VDD VSS
 + S1P S2P S3P S4P S5P S6P S7P S1N S2N S3N S4N S5N S6N S7N
 + params: inoise=-1 nstep=2p
 
 * ------------------------------------------------------------------ line
-.param lhalf = 0.3178n
-.param rhalf = 1.997
+.param lhalf = 0.2911n
+.param rhalf = 1.829
 
 L1      TP      LP      {lhalf}
 R1      LP      VDD     {rhalf}
@@ -59,18 +63,18 @@ R2      LN      VDD     {rhalf}
 .param density  = {inoise < 0 ? sqrt(4 * 1.380649e-23 * 233.15 / rparallel) : inoise}
 Inoise  TP      TN      dc 0 ac {density} trrandom(2 {nstep} 0 {density / sqrt(2 * nstep)} 0)
 
-Xself1  TP      VSS     cparasitic  c=6.7f
-Xself2  TN      VSS     cparasitic  c=6.7f
-Xmutual TP      TN      cparasitic  c=6.7f
+Xself1  TP      VSS     cparasitic  c=6.6f
+Xself2  TN      VSS     cparasitic  c=6.6f
+Xmutual TP      TN      cparasitic  c=6.6f
 
 * ------------------------------------------------------------------ strips, P half
-Xc1p    TP      S1P     cparasitic  c=36.6f
-Xc2p    TP      S2P     cparasitic  c=36.6f
-Xc3p    TP      S3P     cparasitic  c=36.6f
-Xc4p    TP      S4P     cparasitic  c=36.6f
-Xc5p    TP      S5P     cparasitic  c=36.6f
-Xc6p    TP      S6P     cparasitic  c=36.6f
-Xc7p    TP      S7P     cparasitic  c=36.6f
+Xc1p    TP      S1P     cparasitic  c=47.4f
+Xc2p    TP      S2P     cparasitic  c=47.4f
+Xc3p    TP      S3P     cparasitic  c=47.4f
+Xc4p    TP      S4P     cparasitic  c=47.4f
+Xc5p    TP      S5P     cparasitic  c=47.4f
+Xc6p    TP      S6P     cparasitic  c=47.4f
+Xc7p    TP      S7P     cparasitic  c=47.4f
 
 Xs1p    S1P     VSS     cparasitic  c=13.4f
 Xs2p    S2P     VSS     cparasitic  c=13.4f
@@ -81,13 +85,13 @@ Xs6p    S6P     VSS     cparasitic  c=13.4f
 Xs7p    S7P     VSS     cparasitic  c=13.4f
 
 * ------------------------------------------------------------------ strips, N half
-Xc1n    TN      S1N     cparasitic  c=36.6f
-Xc2n    TN      S2N     cparasitic  c=36.6f
-Xc3n    TN      S3N     cparasitic  c=36.6f
-Xc4n    TN      S4N     cparasitic  c=36.6f
-Xc5n    TN      S5N     cparasitic  c=36.6f
-Xc6n    TN      S6N     cparasitic  c=36.6f
-Xc7n    TN      S7N     cparasitic  c=36.6f
+Xc1n    TN      S1N     cparasitic  c=47.4f
+Xc2n    TN      S2N     cparasitic  c=47.4f
+Xc3n    TN      S3N     cparasitic  c=47.4f
+Xc4n    TN      S4N     cparasitic  c=47.4f
+Xc5n    TN      S5N     cparasitic  c=47.4f
+Xc6n    TN      S6N     cparasitic  c=47.4f
+Xc7n    TN      S7N     cparasitic  c=47.4f
 
 Xs1n    S1N     VSS     cparasitic  c=13.4f
 Xs2n    S2N     VSS     cparasitic  c=13.4f

@@ -59,13 +59,13 @@ C {devices/lab_pin.sym} 900 -450 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 900 -390 0 1 {name=l11 sig_type=std_logic lab=VSS}
 T {well of M1 and M2 with dummies, ring at VDD} 930 -455 0 0 0.2 0.2 {}
 T {varactors} -200 -300 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -200 0 0 {name=MV1 l=0.5u w=152u ng=76 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -200 0 0 {name=MV1 l=0.5u w=184u ng=92 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -80 -230 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -120 -200 0 0 {name=l13 sig_type=std_logic lab=VGP}
 C {devices/lab_pin.sym} -80 -170 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -80 -200 0 1 {name=l15 sig_type=std_logic lab=VSS}
-T {2 x 38 fingers ABBA, 0.24 to 0.95 pF over VTUNE} -55 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MV2 l=0.5u w=152u ng=76 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 x 46 fingers ABBA, 0.29 to 1.15 pF over VTUNE} -55 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MV2 l=0.5u w=184u ng=92 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -230 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l17 sig_type=std_logic lab=VGN}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l18 sig_type=std_logic lab=VSS}
@@ -78,18 +78,18 @@ C {devices/lab_pin.sym} -120 50 0 0 {name=l21 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} -80 80 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -80 50 0 1 {name=l23 sig_type=std_logic lab=VSS}
 T {diode, 100 uA from IREF, stays biased with EN low} -55 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 50 0 0 {name=MT1 l=0.5u w=8u ng=4 m=15 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 50 0 0 {name=MT1 l=0.5u w=8u ng=4 m=17 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 20 0 1 {name=l24 sig_type=std_logic lab=TLP}
 C {devices/lab_pin.sym} 380 50 0 0 {name=l25 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 420 80 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 50 0 1 {name=l27 sig_type=std_logic lab=VSS}
-T {15:1 mirror, 1.5 mA tail, knee 0.15 V at slow_cold} 445 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 50 0 0 {name=MT2 l=0.5u w=8u ng=4 m=15 model=sg13_lv_nmos spiceprefix=X}
+T {17:1 mirror, 1.7 mA tail, holds the weakest band near 0.32 V} 445 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 50 0 0 {name=MT2 l=0.5u w=8u ng=4 m=17 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 20 0 1 {name=l28 sig_type=std_logic lab=TLN}
 C {devices/lab_pin.sym} 880 50 0 0 {name=l29 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 920 80 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 50 0 1 {name=l31 sig_type=std_logic lab=VSS}
-T {15:1 mirror, 1.5 mA tail} 945 60 0 0 0.2 0.2 {}
+T {17:1 mirror, 1.7 mA tail} 945 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=ME1 l=0.13u w=160u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 220 0 1 {name=l32 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} 380 250 0 0 {name=l33 sig_type=std_logic lab=EN}
