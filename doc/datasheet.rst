@@ -251,9 +251,47 @@ the band with the next higher code.
      -  
 
 Over the 20 mismatch samples of the detect bench at typical, DET exceeds
-REF by 172.6 mV or more while the core runs at ADCW 7, and REF exceeds DET
-by 112.4 mV or more with EN low. The comparator offset sigma is about
-5.6 mV, from a ramp bench of 20 samples run outside the sign-off.
+REF by 180.1 mV or more while the core runs at ADCW 7, and REF exceeds DET
+by 112.2 mV or more with EN low (``signoff sim signoff/vco12.toml detect
+--samples 20``, schematic).
+
+The margins without mismatch at ADCW 7 and VTUNE 0.1 V are given below
+for the corners and crossings run, from single ``signoff sim`` runs of the
+detect bench on the schematic. The crossings (fast MOS with worst-case
+passives and HBT at 1.08 V) are configured in signoff/vco12_crossings.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner
+     - Running margin (mV)
+     - Disabled margin (mV)
+   * - typical
+     - 189.2
+     - 116.3
+   * - slow_hot
+     - 127.2
+     - 111.8
+   * - ff_wcs_hot_low (ff, wcs, 1.08 V, 125 C)
+     - 98.5
+     - 111.8
+   * - ff_wcs_cold_low (ff, wcs, 1.08 V, -40 C)
+     - 170.8
+     - 117.2
+
+The running margin is least at ff_wcs_hot_low, 1.5 mV under the 100 mV of
+the design. The own row selftest_mismatch_crossing holds the 20-sample
+detect decision there. Over those samples every decision is right, the
+running margin is 91.9 mV or more and the disabled margin 106.3 mV or more
+(``signoff sim signoff/vco12_crossings.toml detect --corner ff_wcs_hot_low
+--samples 20``, schematic).
+
+The input-referred offset of the comparator over 20 mismatch samples at
+typical has a mean of 0.75 mV and a sigma of 3.44 mV (comparator bench,
+``signoff sim signoff/vco12.toml comparator --samples 20``, schematic). The
+own row comparator_offset holds the mean plus 3 sigma, 11.1 mV, at 25 mV or
+less, so that four times it fits within a margin of 100 mV.
 
 4. Self-test
 ============
@@ -358,8 +396,14 @@ corner. The table lists what each one holds.
      - whole circuit, three passes: running, disabled, stopped at code 7
      - mask_running, mask_disabled, mask_dead_top
    * - detect
-     - RF part at ADCW 7 and VTUNE 0.1 V, 20 mismatch samples
+     - RF part at ADCW 7 and VTUNE 0.1 V, one decision running and one
+       with EN low, 20 mismatch samples
      - correct, margin_running_mv, margin_disabled_mv
+   * - comparator
+     - strongarm fed through 3.6 kohm and 46 fF per input at the REF level
+       of a detector replica, input ramped by 0.5 mV a clock cycle from
+       -30 to +30 mV, 20 mismatch samples
+     - offset_mv
    * - tail
      - RF part at ADCW 7, 1.08 V and -40 C, and a knee sweep of the mirror
      - sat_margin_mv
@@ -370,5 +414,17 @@ corner. The table lists what each one holds.
 Devices are silent in transient, so the tank line carries a seeded
 Gaussian noise current sized to its own loss at -40 C. The tanknoise bench
 holds that source below the circuit's .noise figure at every corner, so no
-start-up time is flattered. The tune and tail benches also set a 20 mV
-differential initial condition, which shortens their settling.
+start-up time is flattered. The tune, tail and detect benches also set a
+20 mV differential initial condition, which shortens their settling.
+
+The detect bench starts the oscillator from that condition alone and
+switches the tank noise source off, because its 2 ps steps would cut every
+time step short. Its steps are held to 1 ps, since 2 ps steps damp the tank
+and read the running margin about 3 mV low. Each decision is taken on a
+CLK edge through 50 ohm, 5 ns after the start, and CMP is read 3 ns after
+the edge and again at the end of the reset half that follows. The latch
+starts in the state opposite to the right decision, so CMP must change.
+
+The comparator source impedance is that of the REF output of
+peak_detector, from an .ac run at its operating point at typical (TP and TN
+at VDD, VTH 1.00 V): 3.6 kohm at low frequency and 46 fF from 1 to 10 GHz.

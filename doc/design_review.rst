@@ -48,7 +48,13 @@ recorded in the datasheet.
      - k of 0.89 (59 fF), A of 0.40 V targeted at the weakest code, both
        margins 100 mV or more at the comparator inputs.
      - Detect bench, 20 mismatch samples at ADCW 7 (row
-       selftest_mismatch), both margins printed in mV: met in 20 of 20 samples, running margin 172.6 mV or more, disabled margin 112.4 mV or more.
+       selftest_mismatch), both margins printed in mV: met in 20 of 20
+       samples at typical, running margin 180.1 mV or more, disabled
+       margin 112.2 mV or more. Without mismatch the running margin is
+       98.5 mV at ff MOS with worst-case passives, 1.08 V and 125 C, under
+       the 100 mV of the fix (own row selftest_mismatch_crossing). The
+       comparator offset is 11.1 mV at 3 sigma (own row
+       comparator_offset).
    * - 4
      - A NAND SR latch after a PMOS-input StrongARM reads 1 during reset,
        so mask_disabled reads 255.
