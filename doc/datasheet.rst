@@ -301,8 +301,8 @@ size is noted beside the device in the schematic.
    * - Cell
      - Main devices
    * - vco_core
-     - pair 64 um / 0.13 um (2 x 16 fingers) in a 48 um x 10 um isolbox;
-       varactors 152 um / 0.5 um (2 x 38 fingers); mirror unit
+     - pair 64 um / 0.13 um (2 x 16 fingers) in a 44.66 um x 7.96 um
+       isolbox; varactors 152 um / 0.5 um (4 x 19 fingers); mirror unit
        8 um / 0.5 um, 15 units a tail; enable switches 160 um / 0.13 um;
        strip switches 28 um / 0.13 um (about 24 ohm on, 18 fF off per side)
    * - core_passives
@@ -324,11 +324,160 @@ TopMetal1 conductors over the Metal4 and Metal3 strips, with the oxide
 thicknesses of the SG13G2 Process Specification (sections 1.1 and 2.16),
 referred to the terminals by the linear voltage along the shorted line.
 
-6. Verification
+6. Core layout
+==============
+
+The core is drawn in Magic from the kit's device generators by
+``make layout`` (layout/vco_core.tcl). It measures 101.6 um by 39.7 um and
+has the pair along its top edge, where TP and TN leave for the line, and
+the strip switch column on its right with the strip ports on its top
+edge. Every device size is set in one table
+at the top of the script, so that a change of the varactor or switch
+fingers redraws the core.
+
+The picture below is rendered from the GDS by ``make picture``.
+
+.. image:: vco_core_layout.png
+   :width: 100%
+
+6.1 Placement
+-------------
+
+The rows are placed from the line downwards as follows. Every device has
+its own p-tap ring, and the rings of neighbours overlap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Row
+     - Arrangement
+   * - pair
+     - M1 and M2 as two 16-finger segments each, ABBA, with a 2-finger dummy
+       at each end, in the isolbox. The ntap ring is on VDD and the p-taps
+       of the segments are the PW pin.
+   * - enable
+     - ME1 on the left and ME2 on the right, 80 fingers each, mirrored about
+       the centre line
+   * - mirror
+     - three rows of eleven 4-finger units with a dummy at each end. MB0 is
+       at the centre, MT1 and MT2 fill a checkerboard about it, and the
+       pair beside MB0 is the one place where the pattern is broken (15
+       units each). Two corner units are dummies.
+   * - varactors
+     - four columns of two 19-finger devices, MV1 in the outer columns and
+       MV2 in the inner ones (ABBA in both rows)
+   * - strip switches
+     - MS1 to MS7 in one column, 14 fingers each
+
+Dummies have gate, source and drain on VSS. The pair dummies sit in the
+isolated p-well, whose bulk is PW, and LVS drops them as shorted devices.
+
+6.2 Routing
+-----------
+
+Source and drain fingers are strapped on Metal3 over each device, and the
+gate straps of the generators are tied by Metal3 bands. Metal4 stubs join
+the straps of the pair to four Metal3 tracks, TP and TN above the well and
+SP and SN below it. Each track is mirror-symmetric about the centre line,
+and the enable switches reach SP and SN through four stubs each. The
+mirror rows carry TLP, TLN, VSS and NBIAS on Metal3 to Metal4 risers at
+both ends, and the TLP and TLN risers end on the source straps of ME1 and
+ME2. The strip switches bring SkP and SkN up on Metal4 lines to the top
+edge of their column, where the strip ports are labelled. Every pin of
+the schematic is labelled on metal in the top cell. TLP and TLN are
+labelled too, so that benches can probe them.
+
+6.3 Extracted capacitance
+-------------------------
+
+The table gives the capacitance of the tank and source nodes from a flat
+Magic extraction of the drawn core (build/layout/vco_core.spice, written by
+``make layout``). Each entry is the sum of the extracted capacitors
+between the two nets, in fF. The capacitance inside the devices' own
+model (overlap and junctions) is not included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 11 11 11 11 11 11 11 11
+
+   * - Net
+     - VSS
+     - TP
+     - TN
+     - SP
+     - SN
+     - PW
+     - other
+     - total
+   * - TP
+     - 1.6
+     - 
+     - 16.5
+     - 20.0
+     - 4.3
+     - 13.3
+     - 0.8
+     - 56.4
+   * - TN
+     - 2.6
+     - 16.5
+     - 
+     - 4.3
+     - 19.9
+     - 13.1
+     - 0.5
+     - 56.9
+   * - SP
+     - 3.2
+     - 20.0
+     - 4.3
+     - 
+     - 3.2
+     - 0.9
+     - 66.0
+     - 97.6
+   * - SN
+     - 3.2
+     - 4.3
+     - 19.9
+     - 3.2
+     - 
+     - 0.6
+     - 66.9
+     - 98.1
+
+Most of "other" on SP and SN is the enable switch itself, 49.5 fF to its
+own source (TLP, TLN) and 16 to 17 fF to EN. The wiring of the whole core
+is 995 fF. The estimates of the routes outside the core (4 fF on each tank
+node, 3 fF on IREF, 1 fF on each strip tap) are placed at the level above,
+in the analog part of the macro.
+
+6.4 Layout checks
+-----------------
+
+The layout is clean in the kit's KLayout DRC deck. The kit's Magic rules
+find no device in the deep nwell, so the isolbox of the schematic is added
+to Magic's extraction, and sign-off compares that netlist with the
+schematic. The kit's KLayout LVS deck recognises the isolbox but leaves its
+NWell terminal on the nBuLay, which no rule joins to the ntap ring, and the
+sign-off tool's schematic reader has no isolbox device, so the full LVS of
+the layout is open. ``make isolbox`` stands in for the isolbox. It requires
+the deck's extraction to hold exactly one isolbox, with the schematic's
+area and perimeter within 0.5%, its well on PW and its substrate on VSS.
+
+The generator's nBuLay ends 0.365 um inside the NWell ring, short of the
+0.62 um overlap of rule nmosi.d, so the layout script widens it by 0.3 um.
+Devices of 0.5 um length take their source and drain via1 over 70% of the
+finger, because the generator's full column leaves Metal2 0.15 um from the
+gate strap.
+
+7. Verification
 ===============
 
 Every bench is a plain ngspice deck run by the sign-off tool at each
-corner. The table lists what each one holds.
+corner. Every bench simulates the core as extracted from its layout. The
+table lists what each one holds.
 
 .. list-table::
    :header-rows: 1
@@ -362,6 +511,9 @@ corner. The table lists what each one holds.
      - correct, margin_running_mv, margin_disabled_mv
    * - tail
      - RF part at ADCW 7, 1.08 V and -40 C, and a knee sweep of the mirror
+     - sat_margin_mv
+   * - core
+     - the same circuit for the drawn core alone (configuration vco_core)
      - sat_margin_mv
    * - stress
      - whole circuit at 1.32 V, every terminal pair of every kit device

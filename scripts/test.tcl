@@ -18,6 +18,10 @@ if {[run tclsh tests/run.tcl]} {
 }
 
 set failures 0
+
+# the isolbox of the drawn core, which signoff's LVS cannot match
+if {[run tclsh scripts/isolbox.tcl]} { incr failures }
+
 foreach config [lsort [glob signoff/*.toml]] {
     if {[string match *.limits.toml $config]} { continue }
     if {[run signoff run $config]} { incr failures }

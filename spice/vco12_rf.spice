@@ -32,4 +32,23 @@ xbuf VDD VSS TP TN OUTP OUTN IREF EN cml_buffer
 xdet VDD VSS TP TN VTH DET REF peak_detector
 xcmp VDD VSS DET REF CLK TEST CMP strongarm
 
+* wire loads of the routes from the core to the line, buffer and detector
+xcwtp  TP   VSS cparasitic C=4f
+xcwtn  TN   VSS cparasitic C=4f
+xcwref IREF VSS cparasitic C=3f
+xcw1p  S1P  VSS cparasitic C=1f
+xcw2p  S2P  VSS cparasitic C=1f
+xcw3p  S3P  VSS cparasitic C=1f
+xcw4p  S4P  VSS cparasitic C=1f
+xcw5p  S5P  VSS cparasitic C=1f
+xcw6p  S6P  VSS cparasitic C=1f
+xcw7p  S7P  VSS cparasitic C=1f
+xcw1n  S1N  VSS cparasitic C=1f
+xcw2n  S2N  VSS cparasitic C=1f
+xcw3n  S3N  VSS cparasitic C=1f
+xcw4n  S4N  VSS cparasitic C=1f
+xcw5n  S5N  VSS cparasitic C=1f
+xcw6n  S6N  VSS cparasitic C=1f
+xcw7n  S7N  VSS cparasitic C=1f
+
 .ends vco12_rf

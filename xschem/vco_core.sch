@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 380 -450 0 0 {name=l6 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} 420 -420 0 1 {name=l7 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 420 -450 0 1 {name=l8 sig_type=std_logic lab=PW}
 T {2 x 16 fingers ABBA, matches M1} 445 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 900 -450 0 0 {name=D1 model=isolbox l=10u w=48u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 900 -450 0 0 {name=D1 model=isolbox l=44.66u w=7.96u spiceprefix=X}
 C {devices/lab_pin.sym} 900 -510 0 1 {name=l9 sig_type=std_logic lab=PW}
 C {devices/lab_pin.sym} 900 -450 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 900 -390 0 1 {name=l11 sig_type=std_logic lab=VSS}
@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} -80 -230 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -120 -200 0 0 {name=l13 sig_type=std_logic lab=VGP}
 C {devices/lab_pin.sym} -80 -170 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -80 -200 0 1 {name=l15 sig_type=std_logic lab=VSS}
-T {2 x 38 fingers ABBA, 0.24 to 0.95 pF over VTUNE} -55 -190 0 0 0.2 0.2 {}
+T {4 x 19 fingers, ABBA in two rows, 0.24 to 0.95 pF over VTUNE} -55 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MV2 l=0.5u w=152u ng=76 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -230 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l17 sig_type=std_logic lab=VGN}
@@ -140,75 +140,3 @@ C {devices/lab_pin.sym} 1900 470 0 1 {name=l64 sig_type=std_logic lab=S7P}
 C {devices/lab_pin.sym} 1860 500 0 0 {name=l65 sig_type=std_logic lab=THERM6}
 C {devices/lab_pin.sym} 1900 530 0 1 {name=l66 sig_type=std_logic lab=S7N}
 C {devices/lab_pin.sym} 1900 500 0 1 {name=l67 sig_type=std_logic lab=VSS}
-T {wire loads} -200 650 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/cap_cpara.sym} -100 760 0 0 {name=CW1 model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} -100 730 0 1 {name=l68 sig_type=std_logic lab=TP}
-C {devices/lab_pin.sym} -100 790 0 1 {name=l69 sig_type=std_logic lab=VSS}
-T {route to line and buffer, 4 fF} -70 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 150 760 0 0 {name=CW2 model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 150 730 0 1 {name=l70 sig_type=std_logic lab=TN}
-C {devices/lab_pin.sym} 150 790 0 1 {name=l71 sig_type=std_logic lab=VSS}
-T {4 fF} 180 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 760 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 400 730 0 1 {name=l72 sig_type=std_logic lab=SP}
-C {devices/lab_pin.sym} 400 790 0 1 {name=l73 sig_type=std_logic lab=VSS}
-T {source node, 2 fF} 430 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 650 760 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 650 730 0 1 {name=l74 sig_type=std_logic lab=SN}
-C {devices/lab_pin.sym} 650 790 0 1 {name=l75 sig_type=std_logic lab=VSS}
-T {2 fF} 680 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 760 0 0 {name=CW5 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 900 730 0 1 {name=l76 sig_type=std_logic lab=TLP}
-C {devices/lab_pin.sym} 900 790 0 1 {name=l77 sig_type=std_logic lab=VSS}
-T {tail, 1 fF} 930 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1150 760 0 0 {name=CW6 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1150 730 0 1 {name=l78 sig_type=std_logic lab=TLN}
-C {devices/lab_pin.sym} 1150 790 0 1 {name=l79 sig_type=std_logic lab=VSS}
-T {1 fF} 1180 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 760 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1400 730 0 1 {name=l80 sig_type=std_logic lab=NBIAS}
-C {devices/lab_pin.sym} 1400 790 0 1 {name=l81 sig_type=std_logic lab=VSS}
-T {bias line to buffer, 3 fF} 1430 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -100 960 0 0 {name=CW1P model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} -100 930 0 1 {name=l82 sig_type=std_logic lab=S1P}
-C {devices/lab_pin.sym} -100 990 0 1 {name=l83 sig_type=std_logic lab=VSS}
-T {strip tap to switch, 1 fF} -70 955 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -100 1160 0 0 {name=CW1N model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} -100 1130 0 1 {name=l84 sig_type=std_logic lab=S1N}
-C {devices/lab_pin.sym} -100 1190 0 1 {name=l85 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 150 960 0 0 {name=CW2P model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 150 930 0 1 {name=l86 sig_type=std_logic lab=S2P}
-C {devices/lab_pin.sym} 150 990 0 1 {name=l87 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 150 1160 0 0 {name=CW2N model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 150 1130 0 1 {name=l88 sig_type=std_logic lab=S2N}
-C {devices/lab_pin.sym} 150 1190 0 1 {name=l89 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 960 0 0 {name=CW3P model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 400 930 0 1 {name=l90 sig_type=std_logic lab=S3P}
-C {devices/lab_pin.sym} 400 990 0 1 {name=l91 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 1160 0 0 {name=CW3N model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 400 1130 0 1 {name=l92 sig_type=std_logic lab=S3N}
-C {devices/lab_pin.sym} 400 1190 0 1 {name=l93 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 650 960 0 0 {name=CW4P model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 650 930 0 1 {name=l94 sig_type=std_logic lab=S4P}
-C {devices/lab_pin.sym} 650 990 0 1 {name=l95 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 650 1160 0 0 {name=CW4N model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 650 1130 0 1 {name=l96 sig_type=std_logic lab=S4N}
-C {devices/lab_pin.sym} 650 1190 0 1 {name=l97 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 900 960 0 0 {name=CW5P model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 900 930 0 1 {name=l98 sig_type=std_logic lab=S5P}
-C {devices/lab_pin.sym} 900 990 0 1 {name=l99 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 900 1160 0 0 {name=CW5N model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 900 1130 0 1 {name=l100 sig_type=std_logic lab=S5N}
-C {devices/lab_pin.sym} 900 1190 0 1 {name=l101 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1150 960 0 0 {name=CW6P model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1150 930 0 1 {name=l102 sig_type=std_logic lab=S6P}
-C {devices/lab_pin.sym} 1150 990 0 1 {name=l103 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1150 1160 0 0 {name=CW6N model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1150 1130 0 1 {name=l104 sig_type=std_logic lab=S6N}
-C {devices/lab_pin.sym} 1150 1190 0 1 {name=l105 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 960 0 0 {name=CW7P model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1400 930 0 1 {name=l106 sig_type=std_logic lab=S7P}
-C {devices/lab_pin.sym} 1400 990 0 1 {name=l107 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 1160 0 0 {name=CW7N model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1400 1130 0 1 {name=l108 sig_type=std_logic lab=S7N}
-C {devices/lab_pin.sym} 1400 1190 0 1 {name=l109 sig_type=std_logic lab=VSS}

@@ -13,7 +13,9 @@ all eight codes and shifts out an 8-bit amplitude pass mask.
 The whole macro is built at transistor level. Leaf cells are xschem
 schematics on the kit's devices, the levels above are hand-written SPICE,
 and the self-test sequencer is SystemVerilog, simulated with the analog
-blocks under ngspice's d_cosim in Icarus.
+blocks under ngspice's d_cosim in Icarus. The core (pair, varactors, tail
+mirror and switches) is drawn in Magic from the kit's device generators,
+and every bench simulates its extraction.
 
 ```
               VDD (centre tap)
@@ -38,9 +40,9 @@ blocks under ngspice's d_cosim in Icarus.
 The table gives the worst figure of each row of the specification, and of
 the project's own rows, over the corners that the row covers. Each comes
 from one sign-off run of the schematic (`signoff run signoff/vco12.toml`
-at typical, slow_cold, slow_hot, fast_cold and fast_hot). No block is drawn
-yet, so no figure comes from an extracted layout, and the Verilog-A model
-is not built yet.
+at typical, slow_cold, slow_hot, fast_cold and fast_hot), made before the
+core was drawn. The last row comes from `signoff run signoff/vco_core.toml`
+on the extracted core. The Verilog-A model is not built yet.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
@@ -73,7 +75,8 @@ Rows that are not met, and parts that are not built yet, are listed in
 ## Tools
 
 The project needs the tools of the `chip` machine image: ngspice 45 with
-its XSPICE code models, xschem, Icarus Verilog, Tcl, GNU make and the IHP
+its XSPICE code models, xschem, Icarus Verilog, Magic, KLayout with its
+Python module (`$PYTHON_EXE`), Tcl, GNU make and the IHP
 SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the project's
 sign-off tool, which judges every row of the specification at every corner.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; a last
@@ -94,6 +97,11 @@ make main
 make test
 ```
 
+`make layout` draws the core into build/layout (GDS, Magic cells and the
+extracted netlist that the benches simulate), `make picture` renders it to
+doc/vco_core_layout.png, and `make isolbox` checks the isolbox of the
+drawn core, which the sign-off tool's LVS cannot match.
+
 CI runs `.ci/run`, which installs its packages and calls `make test`.
 
 ## Layout of the repository
@@ -101,10 +109,11 @@ CI runs `.ci/run`, which installs its packages and calls `make test`.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics and symbols |
+| layout/ | Magic script of the drawn core |
 | spice/ | vco12_rf.spice (analog part), vco12.spice (top level), tank_line.spice |
 | rtl/ | self-test sequencer and its d_cosim wrapper |
 | benches/ | ngspice decks |
-| scripts/ | Tcl scripts behind the make targets, and the stress measurement |
+| scripts/ | Tcl scripts behind the make targets, the stress measurement and the isolbox check |
 | signoff/ | configuration, locked limits, pending list |
 | doc/ | datasheet, design review, design failure notes |
 | tests/ | own tests, cases/ and fixtures/ |
