@@ -472,6 +472,35 @@ Devices of 0.5 um length take their source and drain via1 over 70% of the
 finger, because the generator's full column leaves Metal2 0.15 um from the
 gate strap.
 
+6.5 Core sign-off
+-----------------
+
+The core has its own configuration (signoff/vco_core.toml) with one row,
+the tail headroom at 1.08 V and -40 C on the extracted core. The core
+bench runs it with the tank line, core_passives, the buffer and the
+detector around the core, at ADCW 7 and VTUNE 0.1 V. The table gives the
+figures of ``signoff run signoff/vco_core.toml``, from the extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corner (at 1.08 V, -40 C)
+     - Headroom (mV)
+     - Limit (mV)
+   * - typical
+     - 200.8
+     - at least 0
+   * - slow_cold, slow_hot
+     - 161.3
+     - at least 0
+   * - fast_cold, fast_hot
+     - 246.7
+     - at least 0
+
+The schematic's tail bench reported 108.0 mV at slow_cold before the core
+was drawn.
+
 7. Verification
 ===============
 

@@ -67,6 +67,7 @@ on the extracted core. The Verilog-A model is not built yet.
 | flow_routing and the four slack rows | 0 violations, no negative slack | not built yet | | OpenROAD |
 | startup_noise (own row), noise source over .noise | at most 1 | 0.916 | fast_cold | schematic, tanknoise bench |
 | selftest_dead_top (own row), mask stopped at code 7 | 127 | 127 | every corner | schematic, selftest bench |
+| tail_headroom of the drawn core, at 1.08 V and -40 C | at least 0 mV | 161.3 mV | slow_cold | extracted layout, core bench |
 
 Rows that are not met, and parts that are not built yet, are listed in
 [signoff/pending](signoff/pending). The datasheet is
