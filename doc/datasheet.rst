@@ -328,7 +328,7 @@ referred to the terminals by the linear voltage along the shorted line.
 ==============
 
 The core is drawn in Magic from the kit's device generators by
-``make layout`` (layout/vco_core.tcl). It measures 101.6 um by 39.7 um and
+``make layout`` (layout/vco_core.tcl). It measures 100.9 um by 39.9 um and
 has the pair along its top edge, where TP and TN leave for the line, and
 the strip switch column on its right with the strip ports on its top
 edge. Every device size is set in one table
@@ -379,8 +379,9 @@ isolated p-well, whose bulk is PW, and LVS drops them as shorted devices.
 Source and drain fingers are strapped on Metal3 over each device, and the
 gate straps of the generators are tied by Metal3 bands. Metal4 stubs join
 the straps of the pair to four Metal3 tracks, TP and TN above the well and
-SP and SN below it. Each track is mirror-symmetric about the centre line,
-and the enable switches reach SP and SN through four stubs each. The
+SP and SN below it. The TP and TN tracks are mirror-symmetric about the
+centre line, the SP and SN tracks are mirror images of each other, and
+the enable switches reach SP and SN through four stubs each. The
 mirror rows carry TLP, TLN, VSS and NBIAS on Metal3 to Metal4 risers at
 both ends, and the TLP and TLN risers end on the source straps of ME1 and
 ME2. The strip switches bring SkP and SkN up on Metal4 lines to the top
@@ -413,21 +414,21 @@ model (overlap and junctions) is not included.
    * - TP
      - 1.6
      - 
-     - 16.5
+     - 16.7
      - 20.0
      - 4.3
      - 13.3
-     - 0.8
-     - 56.4
+     - 0.7
+     - 56.6
    * - TN
      - 2.6
-     - 16.5
+     - 16.7
      - 
      - 4.3
      - 19.9
-     - 13.1
+     - 13.0
      - 0.5
-     - 56.9
+     - 57.1
    * - SP
      - 3.2
      - 20.0
@@ -500,6 +501,37 @@ figures of ``signoff run signoff/vco_core.toml``, from the extracted layout.
 
 The schematic's tail bench reported 108.0 mV at slow_cold before the core
 was drawn.
+
+6.6 Effect on the bands
+-----------------------
+
+The extracted core lowers every band. The table compares the tune bench
+at the typical corner on the schematic core
+(``signoff sim signoff/vco12.toml tune --corner typical --schematic``) and
+on the extracted core (the same command without ``--schematic``). The main
+bench on the extracted core gives 11.01 GHz at ADCW 3 and VTUNE 0.55 V
+(typical), against 11.94 GHz on the schematic, so tuning_high and
+function_typical are not met until the band plan is re-centred.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure (typical)
+     - Schematic core
+     - Extracted core
+   * - f_low_ghz (ADCW 7, VTUNE 1.0 V)
+     - 11.260
+     - 10.602
+   * - f_high_ghz (ADCW 0, VTUNE 0.1 V)
+     - 12.861
+     - 11.497
+   * - overlap_min_mhz
+     - 189.0
+     - 62.5
+   * - swing_min_mvpp
+     - 795.7
+     - 803.1
 
 7. Verification
 ===============
