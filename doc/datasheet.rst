@@ -412,23 +412,23 @@ model (overlap and junctions) is not included.
      - other
      - total
    * - TP
-     - 1.6
+     - 1.7
      - 
      - 16.7
      - 20.0
-     - 4.3
+     - 4.2
      - 13.3
-     - 0.7
-     - 56.6
+     - 0.8
+     - 56.7
    * - TN
-     - 2.6
+     - 2.5
      - 16.7
      - 
      - 4.3
      - 19.9
      - 13.0
-     - 0.5
-     - 57.1
+     - 0.6
+     - 57.0
    * - SP
      - 3.2
      - 20.0

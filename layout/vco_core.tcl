@@ -249,16 +249,18 @@ foreach kind $order {
 set pairx1 [expr {-(4 * $seg + 2 * $dummy) / 2.0}]
 set pairx2 [expr {-$pairx1}]
 
+# drain stubs on the outer side of each segment, gate stubs on the inner
 set net {A {drain tp gate tn source sp} B {drain tn gate tp source sn}}
 foreach entry $pair {
     lassign $entry kind dev
     if {$kind eq "D"} { continue }
     set cx [dict get $dev cx]
+    set side [expr {$cx < 0 ? -1 : 1}]
     strap $dev drain  0.5 0.6
     strap $dev source -0.5 0.6
     gateband $dev 1
-    stub [expr {$cx - 2.0}] [expr {$yP + 0.5}] 0.6 [dict get $plan [dict get $net $kind drain]] $track
-    stub [expr {$cx + 2.0}] [gatey $dev 1] 0.2 [dict get $plan [dict get $net $kind gate]] $track
+    stub [expr {$cx + 2.0 * $side}] [expr {$yP + 0.5}] 0.6 [dict get $plan [dict get $net $kind drain]] $track
+    stub [expr {$cx - 2.0 * $side}] [gatey $dev 1] 0.2 [dict get $plan [dict get $net $kind gate]] $track
     stub $cx [expr {$yP - 0.5}] 0.6 [dict get $plan [dict get $net $kind source]] $track
 }
 
