@@ -522,7 +522,7 @@ proc marker {file outer inner label} {
     set nm {apply {{value} {expr {round($value * 1000)}}}}
     lassign [lmap v $outer {{*}$nm $v}] x1 y1 x2 y2
     lassign [lmap v $inner {{*}$nm $v}] u1 v1 u2 v2
-    set date [binary format S12 {126 12 23 0 0 0 126 12 23 0 0 0}]
+    set date [binary format S12 {0 0 0 0 0 0 0 0 0 0 0 0}]
     set data [record \x00\x02 [binary format S 600]]
     append data [record \x01\x02 $date]
     append data [record \x02\x06 [gdsstring marker]]
@@ -613,8 +613,8 @@ foreach line [split $text \n] {
     }
     lassign $line name drain gate source bulk model
     set values [dict create]
-    foreach pair [lrange $line 6 end] {
-        lassign [split $pair =] key value
+    foreach setting [lrange $line 6 end] {
+        lassign [split $setting =] key value
         dict set values $key [si $value]
     }
     set key [list $gate $bulk [dict get $values l] {*}[lsort [list $drain $source]]]
