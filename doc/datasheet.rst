@@ -522,13 +522,13 @@ function_typical are not met until the band plan is re-centred.
      - Extracted core
    * - f_low_ghz (ADCW 7, VTUNE 1.0 V)
      - 11.260
-     - 10.602
+     - 10.599
    * - f_high_ghz (ADCW 0, VTUNE 0.1 V)
      - 12.861
-     - 11.497
+     - 11.494
    * - overlap_min_mhz
      - 189.0
-     - 62.5
+     - 62.6
    * - swing_min_mvpp
      - 795.7
      - 803.1
