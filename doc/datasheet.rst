@@ -331,9 +331,8 @@ The core is drawn in Magic from the kit's device generators by
 ``make layout`` (layout/vco_core.tcl). It measures 100.9 um by 39.9 um and
 has the pair along its top edge, where TP and TN leave for the line, and
 the strip switch column on its right with the strip ports on its top
-edge. Every device size is set in one table
-at the top of the script, so that a change of the varactor or switch
-fingers redraws the core.
+edge. Every device size is set in one table at the top of the script, so
+that a change of the varactor or switch fingers redraws the core.
 
 The picture below is rendered from the GDS by ``make picture``.
 
@@ -394,9 +393,13 @@ labelled too, so that benches can probe them.
 
 The table gives the capacitance of the tank and source nodes from a flat
 Magic extraction of the drawn core (build/layout/vco_core.spice, written by
-``make layout``). Each entry is the sum of the extracted capacitors
-between the two nets, in fF. The capacitance inside the devices' own
-model (overlap and junctions) is not included.
+``make layout``). Magic gives one device a finger, and the script merges
+parallel fingers into one device of the schematic's form (w the sum, ng
+the count) and adds the isolbox. Each entry is the sum of the extracted
+capacitors between the two nets, in fF. The capacitance inside the
+devices' own model (overlap and junctions) is not included, although
+part of the coupling between neighbouring fingers may also be in the
+model's fringe capacitance.
 
 .. list-table::
    :header-rows: 1
