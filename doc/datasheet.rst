@@ -513,8 +513,10 @@ at the typical corner on the schematic core
 (``signoff sim signoff/vco12.toml tune --corner typical --schematic``) and
 on the extracted core (the same command without ``--schematic``). The main
 bench on the extracted core gives 11.01 GHz at ADCW 3 and VTUNE 0.55 V
-(typical), against 11.94 GHz on the schematic, so tuning_high and
-function_typical are not met until the band plan is re-centred.
+(typical), against 11.94 GHz on the schematic. At fast_hot the extracted
+core gives f_high_ghz 11.620 and overlap_min_mhz 24.2, against 124.7 MHz on
+the schematic. tuning_high, function_typical and band_overlap are
+therefore not met until the band plan is re-centred.
 
 .. list-table::
    :header-rows: 1
