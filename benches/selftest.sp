@@ -27,17 +27,37 @@ iref_s   vdd       iref 100u
 
 * ------------------------------------------------------------------ logic inputs
 * CLK rises at 2 ns + 10 ns n, and each pass starts on the edge after TEST
-* rises (12, 262 and 512 ns). EN falls once a pass has taken mask[7], so the
-* detector discharges during the shift window and the core does not run
-* while it is not needed. It rises again 20 ns before the third pass, and
-* falls as code 7 of that pass begins (652 ns).
+* rises (12, 262 and 512 ns). Code k of a pass is decided on the edge 10 ns
+* after it begins (22 ns + 20 ns k in the first pass).
 
 vclk_s   clk_src   0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 vrst_s   rst_src   0 pwl(0 0 4n 0 4.05n {vdd})
 vtest_s  test_src  0 pwl(0 0 7n 0 7.05n {vdd} 249n {vdd} 249.05n 0 256n 0
 +                        256.05n {vdd} 499n {vdd} 499.05n 0 506n 0 506.05n {vdd})
-ven_s    en_src    0 pwl(0 0 0.1n 0 0.15n {vdd} 174n {vdd} 174.05n 0 492n 0
-+                        492.05n {vdd} 652n {vdd} 652.05n 0)
+
+* EN rises 6 ns before each decision of the running and stopped passes and
+* falls 2 ns after it, so the core starts afresh for every code and does
+* not run while no decision needs it. With a hold time constant of 1.7 to
+* 2.6 ns the detector has cleared 18 ns after EN falls, at the next
+* decision, so a code that does not start still reads 0. In the stopped pass
+* EN stays high through code 6 and falls as code 7 begins (652 ns), 10 ns
+* before its decision.
+ven_s    en_src    0 pwl(0 0
++   16n 0  16.05n {vdd}  24n {vdd}  24.05n 0
++   36n 0  36.05n {vdd}  44n {vdd}  44.05n 0
++   56n 0  56.05n {vdd}  64n {vdd}  64.05n 0
++   76n 0  76.05n {vdd}  84n {vdd}  84.05n 0
++   96n 0  96.05n {vdd} 104n {vdd} 104.05n 0
++  116n 0 116.05n {vdd} 124n {vdd} 124.05n 0
++  136n 0 136.05n {vdd} 144n {vdd} 144.05n 0
++  156n 0 156.05n {vdd} 164n {vdd} 164.05n 0
++  516n 0 516.05n {vdd} 524n {vdd} 524.05n 0
++  536n 0 536.05n {vdd} 544n {vdd} 544.05n 0
++  556n 0 556.05n {vdd} 564n {vdd} 564.05n 0
++  576n 0 576.05n {vdd} 584n {vdd} 584.05n 0
++  596n 0 596.05n {vdd} 604n {vdd} 604.05n 0
++  616n 0 616.05n {vdd} 624n {vdd} 624.05n 0
++  636n 0 636.05n {vdd} 652n {vdd} 652.05n 0)
 vadcw0_s adcw0_src 0 {vdd}
 vadcw1_s adcw1_src 0 {vdd}
 vadcw2_s adcw2_src 0 0
@@ -50,16 +70,40 @@ radcw0 adcw0_src adcw0 50
 radcw1 adcw1_src adcw1 50
 radcw2 adcw2_src adcw2 50
 
+* ------------------------------------------------------------------ start-up noise
+* The tank's own noise source sets a breakpoint every step for the whole
+* run, which would cost as much with the core off as with it running. The
+* control block silences it and puts the same density across the tank in
+* 2 ns bursts every 20 ns, from 0.5 ns before each EN rise. The disabled
+* pass gets the bursts as well, so a tail that leaks enough to oscillate
+* would still start there. A current source takes no repeat or delay, so
+* the PWL is a voltage that drives a 1 S transconductance.
+vburst   burst     0 pwl(0 0 20n 0) r=0 td=15.5n
+gburst   xdut.xrf.tp xdut.xrf.tn burst 0 1
+
 * ------------------------------------------------------------------ analysis
 
 .control
 set num_threads=1
 
-* The tank noise starts the core, which stays still without it. Its 2 ps
-* step would set the time step of the whole run, and 20 ps still spans
-* the 12 GHz band.
-alterparam tank_line nstep = 20p
-reset
+* Burst samples are 20 ps apart and joined linearly, which keeps the 12 GHz
+* band at about two thirds of the low-frequency density and can only slow
+* the start. Each burst begins and ends at zero, so the repeats join. The
+* samples follow the run's seed.
+let density = @i.xdut.xrf.xtank.inoise[acmag]
+alter @i.xdut.xrf.xtank.inoise[pwl] = [ 0 0 1 0 ]
+let samples = 100
+let burst = vector(2 * samples + 4)
+let sample = 0
+while sample le samples
+  let burst[2 * sample] = 20p * sample
+  let inside = sample gt 0 and sample lt samples
+  let burst[2 * sample + 1] = inside * sgauss(0) * density / sqrt(2 * 20p)
+  let sample = sample + 1
+end
+let burst[2 * samples + 2] = 20n
+let burst[2 * samples + 3] = 0
+alter @vburst[pwl] = [ $&burst ]
 
 * looser reltol, since the mask needs the detector to 10 mV, not the phase
 option reltol=1e-3

@@ -372,3 +372,10 @@ Gaussian noise current sized to its own loss at -40 C. The tanknoise bench
 holds that source below the circuit's .noise figure at every corner, so no
 start-up time is flattered. The tune and tail benches also set a 20 mV
 differential initial condition, which shortens their settling.
+
+The selftest bench enables the core only from 6 ns before each decision
+to 2 ns after it, so the core restarts for every code. In the stopped pass
+EN stays high through code 6 and falls as code 7 begins. The bench
+replaces the tank source by bursts of the same density, 2 ns long and
+20 ns apart, each starting 0.5 ns before an EN rise, so the time step can
+grow while the core is off.
