@@ -2,10 +2,11 @@
 # Makefile  build, run and sign off the vco12 macro
 # ------------------------------------------------------------------------------
 
-TCLSH   ?= tclsh
-CONFIG  := signoff/vco12.toml
+TCLSH          ?= tclsh
+CONFIG         := signoff/vco12.toml
+CROSSINGS_JOBS ?= 4
 
-.PHONY: all build netlist logic main test unit signoff pending clean
+.PHONY: all build netlist logic main test unit signoff pending crossings clean
 
 all: build
 
@@ -32,6 +33,9 @@ signoff: build
 
 pending:
 	$(TCLSH) scripts/pending.tcl
+
+crossings: build
+	$(TCLSH) scripts/crossings.tcl $(CROSSINGS_JOBS)
 
 test: build
 	$(TCLSH) scripts/test.tcl

@@ -96,6 +96,12 @@ make test
 
 CI runs `.ci/run`, which installs its packages and calls `make test`.
 
+`make crossings` runs the shortest bench of each block once at the crossed
+corners of `crossings/crossings.toml` (slow MOS with best-case passives and
+the reverse, at the supply and temperature ends), outside CI, and writes
+[doc/crossings.rst](doc/crossings.rst). It runs four benches at a time, or
+`CROSSINGS_JOBS` of them.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -106,5 +112,6 @@ CI runs `.ci/run`, which installs its packages and calls `make test`.
 | benches/ | ngspice decks |
 | scripts/ | Tcl scripts behind the make targets, and the stress measurement |
 | signoff/ | configuration, locked limits, pending list |
+| crossings/ | configuration of the crossed corners |
 | doc/ | datasheet, design review, design failure notes |
 | tests/ | own tests, cases/ and fixtures/ |
