@@ -134,31 +134,68 @@ proc crossings::read_file {path} {
 
 # ------------------------------------------------------------------ figures
 
-# Figures that signoff sim printed for one bench at one corner, as a dict.
-# The line reads "BENCH CORNER: name=value, name=value".
+# Figures that signoff sim printed for one bench at one corner, as a list
+# of a dict (name to {least greatest}) and the count of figures left off.
+# The line reads "BENCH CORNER: name=value, ...". A name printed several
+# times shows its range (least..greatest), and a long line ends with
+# "and N more".
 proc crossings::figures {text bench corner} {
     set found 0
     set values [dict create]
+    set more 0
     foreach line [split $text \n] {
         if {![string match "$bench $corner: *" $line]} { continue }
         if {$found} { error "$bench at $corner printed two figure lines" }
         set found 1
         set body [string range $line [string length "$bench $corner: "] end]
+        if {[regexp {^(.*) and (\d+) more$} $body -> body more]} {}
         foreach pair [split $body ,] {
             set pair [string trim $pair]
             if {![regexp {^([a-z][a-z0-9_]*)=(\S+)$} $pair -> name value]} {
                 error "$bench at $corner: cannot read '$pair'"
             }
-            if {![string is double -strict $value]} {
-                error "$bench at $corner: $name is '$value', not a number"
-            }
             if {[dict exists $values $name]} {
                 error "$bench at $corner: $name printed twice"
             }
-            dict set values $name $value
+            dict set values $name [range $bench $corner $name $value]
         }
     }
     if {!$found} { error "$bench at $corner printed no figures" }
+    return [list $values $more]
+}
+
+proc crossings::range {bench corner name value} {
+    set ends [split [string map {.. |} $value] |]
+    if {[llength $ends] == 1} { lappend ends [lindex $ends 0] }
+    foreach end $ends {
+        if {[llength $ends] != 2 || ![string is double -strict $end]} {
+            error "$bench at $corner: $name is '$value', not a number"
+        }
+    }
+    lassign $ends least greatest
+    if {$least > $greatest} {
+        error "$bench at $corner: $name range '$value' runs backwards"
+    }
+    return $ends
+}
+
+# Figures of a run's own ngspice log, lines "name = value", as a dict of
+# name to {least greatest}. Lines of any other form are passed over.
+proc crossings::log_figures {text} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^([a-z][a-z0-9_]*) = (\S+)$} [string trim $line] -> name value]} {
+            continue
+        }
+        if {![string is double -strict $value]} { continue }
+        if {[dict exists $values $name]} {
+            lassign [dict get $values $name] least greatest
+            set value [list [expr {min($least, $value)}] [expr {max($greatest, $value)}]]
+        } else {
+            set value [list $value $value]
+        }
+        dict set values $name $value
+    }
     return $values
 }
 
@@ -202,10 +239,12 @@ proc crossings::binds {row corner} {
     return 1
 }
 
-# pass or FAIL against the row's min and max
+# pass or FAIL against the row's min and max, for a value or a range
 proc crossings::judge {row value} {
-    if {[dict exists $row min] && $value < [dict get $row min]} { return FAIL }
-    if {[dict exists $row max] && $value > [dict get $row max]} { return FAIL }
+    lassign $value least greatest
+    if {$greatest eq ""} { set greatest $least }
+    if {[dict exists $row min] && $least < [dict get $row min]} { return FAIL }
+    if {[dict exists $row max] && $greatest > [dict get $row max]} { return FAIL }
     return pass
 }
 
@@ -242,28 +281,36 @@ proc crossings::at_text {row} {
 
 # ------------------------------------------------------------------ table rows
 
-# Table rows of one bench at one crossing: {block bench crossing figure value limit result}.
-proc crossings::results {block bench corner rows output} {
+# Table rows of one bench at one crossing: {block bench crossing figure value
+# limit result}. Figures left off the printed line are read from the log.
+proc crossings::results {block bench corner rows output log} {
     set name [dict get $corner name]
     set table {}
-    if {[catch {figures $output $bench $name} values]} {
-        set values [dict create]
+    if {[catch {figures $output $bench $name} parsed]} {
+        set parsed [list [dict create] 0]
     }
+    lassign $parsed values more
+    set logged [expr {$more > 0 ? [log_figures $log] : [dict create]}]
     foreach row $rows {
         set figure [lindex [split [dict get $row figure] .] end]
         set limit [limit_text $row]
-        if {![dict exists $values $figure]} {
+        if {[dict exists $values $figure]} {
+            set value [dict get $values $figure]
+        } elseif {[dict exists $logged $figure]} {
+            set value [dict get $logged $figure]
+        } else {
             lappend table [list $block $bench $name $figure "none" $limit "FAIL, no figure"]
             continue
         }
-        set value [dict get $values $figure]
         if {[binds $row $corner]} {
             set result [judge $row $value]
         } else {
             set result "not bound"
             append limit " (at [at_text $row] only)"
         }
-        lappend table [list $block $bench $name $figure $value $limit $result]
+        lassign $value least greatest
+        set shown [expr {$least == $greatest ? $least : "$least..$greatest"}]
+        lappend table [list $block $bench $name $figure $shown $limit $result]
     }
     return $table
 }
@@ -385,13 +432,15 @@ proc crossings::document {corners table command date} {
 
 # ------------------------------------------------------------------ command
 
-# tclsh scripts/crossings.tcl [JOBS]
+# tclsh scripts/crossings.tcl [JOBS]       run every bench, then write the table
+# tclsh scripts/crossings.tcl -report      write the table from the last run
 if {[info exists argv0] && [file tail $argv0] eq "crossings.tcl"} {
     cd [file normalize [file join [file dirname [info script]] ..]]
+    set report [expr {[lindex $argv 0] eq "-report"}]
     set jobs 4
-    if {[llength $argv] > 0} { set jobs [lindex $argv 0] }
+    if {!$report && [llength $argv] > 0} { set jobs [lindex $argv 0] }
     if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 4} {
-        puts stderr "usage: tclsh scripts/crossings.tcl \[JOBS, 1 to 4\]"
+        puts stderr "usage: tclsh scripts/crossings.tcl \[JOBS, 1 to 4 | -report\]"
         exit 2
     }
 
@@ -403,6 +452,7 @@ if {[info exists argv0] && [file tail $argv0] eq "crossings.tcl"} {
         exit 1
     }
 
+    # each run's printed output, and the command and date of the run
     set queue {}
     foreach entry $crossings::blocks {
         lassign $entry block bench extra
@@ -410,18 +460,44 @@ if {[info exists argv0] && [file tail $argv0] eq "crossings.tcl"} {
             lappend queue [list $bench [dict get $corner name] $extra]
         }
     }
-    set date [clock format [clock seconds] -format "%Y-%m-%d" -gmt 1]
-    set command "make crossings"
-    if {$jobs != 4} { append command " CROSSINGS_JOBS=$jobs" }
-    set outputs [crossings::run_all $jobs $queue]
+    set stamp build/crossings/run.txt
+    if {$report} {
+        if {[catch {
+            lassign [split [string trim [crossings::read_file $stamp]] \n] command date
+            set outputs [dict create]
+            foreach job $queue {
+                lassign $job bench corner
+                dict set outputs "$bench $corner" \
+                    [crossings::read_file build/crossings/$bench/$corner.log]
+            }
+        } message]} {
+            puts stderr "crossings: no complete run to report ($message)"
+            exit 1
+        }
+    } else {
+        set command "make crossings"
+        if {$jobs != 4} { append command " CROSSINGS_JOBS=$jobs" }
+        set date [clock format [clock seconds] -format "%Y-%m-%d" -gmt 1]
+        file mkdir build/crossings
+        set handle [open $stamp w]
+        puts $handle "$command\n$date"
+        close $handle
+        set outputs [crossings::run_all $jobs $queue]
+    }
 
+    # judgement and document
     set table {}
     foreach entry $crossings::blocks {
         lassign $entry block bench extra
         set rows [crossings::rows $texts $bench]
         foreach corner $corners {
-            set output [dict get $outputs "$bench [dict get $corner name]"]
-            lappend table {*}[crossings::results $block $bench $corner $rows $output]
+            set name [dict get $corner name]
+            set log ""
+            catch {
+                set log [crossings::read_file build/crossings/$bench/$name/spec/$bench/$name/run.log]
+            }
+            lappend table {*}[crossings::results $block $bench $corner $rows \
+                [dict get $outputs "$bench $name"] $log]
         }
     }
 
