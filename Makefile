@@ -2,12 +2,20 @@
 # Makefile  build, run and sign off the vco12 macro
 # ------------------------------------------------------------------------------
 
+<<<<<<< HEAD
 TCLSH   ?= tclsh
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG  := signoff/vco12.toml
 
 .PHONY: all build netlist logic layout picture isolbox main test unit signoff pending clean
+=======
+TCLSH          ?= tclsh
+CONFIG         := signoff/vco12.toml
+CROSSINGS_JOBS ?= 4
+
+.PHONY: all build netlist logic main test unit signoff pending crossings clean
+>>>>>>> selftest
 
 all: build
 
@@ -48,7 +56,14 @@ signoff: build layout
 pending:
 	$(TCLSH) scripts/pending.tcl
 
+<<<<<<< HEAD
 test: build layout
+=======
+crossings: build
+	$(TCLSH) scripts/crossings.tcl $(CROSSINGS_JOBS)
+
+test: build
+>>>>>>> selftest
 	$(TCLSH) scripts/test.tcl
 
 clean:

@@ -646,3 +646,13 @@ starts in the state opposite to the right decision, so CMP must change.
 The comparator source impedance is that of the REF output of
 peak_detector, from an .ac run at its operating point at typical (TP and TN
 at VDD, VTH 1.00 V): 3.6 kohm at low frequency and 46 fF from 1 to 10 GHz.
+
+The selftest bench enables the core only from 6 ns before each decision
+to 2 ns after it, so the core restarts for every code. In the stopped pass
+EN stays high through code 6 and falls as code 7 begins. The bench
+replaces the tank source by bursts of the same density, 2 ns long and
+20 ns apart, each starting 0.5 ns before an EN rise, so the time step can
+grow while the core is off.
+THERM therefore steps while the core is off, and each decision is taken
+after a fresh start at its code; a band change under a running core is
+not run by this bench.

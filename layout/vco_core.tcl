@@ -4,14 +4,14 @@
 
 # ------------------------------------------------------------------ sizes
 # Fingers of one drawn device. M1 and M2 are two pair segments each, MV1 and
-# MV2 four varactor segments each, MT1 and MT2 fifteen mirror units each.
+# MV2 four varactor segments each, MT1 and MT2 seventeen mirror units each.
 # Long devices take a shorter via1 column (cover, in %) to keep Metal2 clear
 # of the gate strap.
 
 set size {
     pair      {nf 16  w 2  l 0.13  cover 100}
     pairdummy {nf 2   w 2  l 0.13  cover 100}
-    varactor  {nf 19  w 2  l 0.5   cover 70}
+    varactor  {nf 23  w 2  l 0.5   cover 70}
     mirror    {nf 4   w 2  l 0.5   cover 70}
     enable    {nf 80  w 2  l 0.13  cover 100}
     strip     {nf 14  w 2  l 0.13  cover 100}
@@ -298,33 +298,32 @@ foreach offset {-12 -4 4 12} {
 }
 
 # ------------------------------------------------------------------ tail mirror
-# Three rows of eleven units with a dummy at each end. A is MT1 (TLP), B is
-# MT2 (TLN), the diode MB0 is at the centre. A and B fill the checkerboard
-# about the diode; the one unbalanced pair sits beside the diode.
+# Three rows of twelve units with a dummy at each end. A is MT1 (TLP), B is
+# MT2 (TLN), the diode MB0 sits at the centre of the middle row. A and B
+# fill the checkerboard about the diode, and the site beside it takes a
+# dummy so that each side keeps seventeen units.
 
 set unit [span mirror]
 set rowh [rowheight mirror]
 set mirror {}
 for {set row 0} {$row < 3} {incr row} {
-    for {set col -1} {$col <= 11} {incr col} {
-        if {$col < 0 || $col > 10 || ($row == 0 && $col == 0) || ($row == 2 && $col == 10)} {
+    for {set col -1} {$col <= 12} {incr col} {
+        if {$col < 0 || $col > 11 || ($row == 1 && $col == 5)} {
             set kind D
-        } elseif {$row == 1 && $col == 5} {
+        } elseif {$row == 1 && $col == 6} {
             set kind C
-        } elseif {$row == 1 && $col == 4} {
-            set kind A
         } elseif {($row + $col) % 2 == 0} {
             set kind A
         } else {
             set kind B
         }
         set dev [device mt${row}_[expr {$col + 1}] mirror \
-            [expr {($col - 5) * $unit}] [expr {$yT - $row * $rowh}]]
+            [expr {($col - 5.5) * $unit}] [expr {$yT - $row * $rowh}]]
         lappend mirror [list $kind $row $dev]
     }
 }
 
-set halfrow [expr {6.5 * $unit}]
+set halfrow [expr {7 * $unit}]
 set halfvar [expr {2 * [span varactor]}]
 set rise1 [expr {max($halfrow, $halfvar) + 1.2}]
 set rise2 [expr {$rise1 + $pitch}]
@@ -423,13 +422,15 @@ foreach side {-1 1} {
     subtie [expr {$side * $rise3}] [expr {$varlow - 1.2}]
 }
 
-# pair dummies to VSS
+# Pair dummies to the well: their gate strap joins the guard ring on Metal1.
+# Tied to VSS instead, their drains would forward-bias against the well,
+# which sits at the source mid-point.
 foreach entry [list [lindex $pair 0] [lindex $pair end]] {
     set dev [lindex $entry 1]
     set cx [dict get $dev cx]
-    set side [expr {$cx < 0 ? -1 : 1}]
-    rect metal4 [expr {$cx - 0.3}] [expr {$yP - 0.3}] [expr {$side * ($rise3 + 0.3)}] [expr {$yP + 0.3}]
-    via3 $cx $yP 0.6
+    set cy [dict get $dev cy]
+    rect metal1 [expr {$cx - 0.25}] [expr {[gatey $dev 1] - 0.08}] \
+        [expr {$cx + 0.25}] [expr {$cy + [dict get $dev height] / 2.0 + 0.08}]
 }
 
 # ------------------------------------------------------------------ tracks
