@@ -2,20 +2,13 @@
 # Makefile  build, run and sign off the vco12 macro
 # ------------------------------------------------------------------------------
 
-<<<<<<< HEAD
-TCLSH   ?= tclsh
-MAGIC   ?= magic
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CONFIG  := signoff/vco12.toml
-
-.PHONY: all build netlist logic layout picture isolbox main test unit signoff pending clean
-=======
 TCLSH          ?= tclsh
+MAGIC          ?= magic
+MAGICRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG         := signoff/vco12.toml
 CROSSINGS_JOBS ?= 4
 
-.PHONY: all build netlist logic main test unit signoff pending crossings clean
->>>>>>> selftest
+.PHONY: all build netlist logic layout picture isolbox main test unit signoff pending crossings clean
 
 all: build
 
@@ -56,14 +49,10 @@ signoff: build layout
 pending:
 	$(TCLSH) scripts/pending.tcl
 
-<<<<<<< HEAD
-test: build layout
-=======
-crossings: build
+crossings: build layout
 	$(TCLSH) scripts/crossings.tcl $(CROSSINGS_JOBS)
 
-test: build
->>>>>>> selftest
+test: build layout
 	$(TCLSH) scripts/test.tcl
 
 clean:
