@@ -122,3 +122,62 @@ Each was run or built as the table states.
        while TEST fell and rose, ran the second pass. The logic bench case
        that stops CLK between two passes is not built yet (pending
        logic-stopped-clock).
+
+3. Findings on the first circuit
+================================
+
+The first circuit was read whole, its CI was run on a fresh clone and its
+tune bench was run at crossed corners. The revised plan was then reviewed
+from the specification, the plan and the measured figures. The table gives
+each case with its fix and the test or run that covers it. Results name the
+run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - 8
+     - The band plan misses at the crossings of MOS against passives:
+       11.769 GHz low with ss MOS and bcs passives at 1.08 V and 125 C.
+     - major
+     - 63 um line conductors, 0.24 pF C1, 184 um varactors, 17:1 tail
+       mirror. Cmax over Cmin of 1.39 at typical on the schematic.
+     - make crossings (doc/crossings.rst) and signoff/vco12_crossings.toml,
+       which keeps the tuning rows at ss/bcs 1.08 V 125 C, ss/bcs 1.32 V
+       -40 C and ff/wcs 1.08 V 125 C. Schematic: 11.449 GHz low and
+       12.528 GHz high at the binding crossings. Extracted core: the top
+       edge and the overlap are missed (signoff/pending), because the drawn
+       core's wiring pulls the bands down by about 1.4 GHz.
+   * - 9
+     - The comparator offset is not reported.
+     - minor
+     - Comparator bench driven through the detector's REF source impedance
+       (3.6 kohm, 46 fF) on the real clock edge.
+     - Own row comparator_offset (20 samples, 3 sigma at most 25 mV):
+       11.1 mV at typical (signoff sim, schematic).
+   * - 10
+     - The self-test decision was run under mismatch at typical only, while
+       the weakest tank is at ff MOS, wcs passives, 1.08 V and 125 C.
+     - minor
+     - Detector divider tap at 0.864 VTH, which balances the margins there
+       (92 mV running, 100 mV disabled, schematic).
+     - Own row selftest_mismatch_crossing in signoff/vco12_crossings.toml,
+       20 samples at that crossing. Stress held at the strongest crossing
+       by own row crossing_stress (1.465 V on the schematic).
+   * - 11
+     - CI costs 136.7 CPU-minutes before the new rows, about 230 after.
+     - major
+     - Detect deck of about 40 s a sample; self-test bench that enables
+       the core only around each decision (0.42 of its earlier cost).
+     - CI wall time and CPU-minutes in the README.
+   * - R4
+     - The tune, tail, detect and tanknoise benches repeat one RF-part
+       fixture, so a change to it can miss a bench.
+     - minor
+     - One fixture, benches/rf_part.spice, included by all four.
+     - Every bench that uses it runs in each sign-off run.

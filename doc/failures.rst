@@ -55,6 +55,39 @@ Each note gives what failed, its cause and the fix.
   were reverted. The switch drop is 44 mV at slow_cold, inside the tail
   headroom.
 
+1.9 Band plan missed at the crossings
+  With slow MOS and best-case passives the lowest band read 11.69 to
+  11.77 GHz (tune bench, schematic), above the 11.6 GHz edge, while fast
+  MOS with worst-case passives left 40 to 76 MHz at the top. The plan kept
+  3.5% for corners, and the crossings move MOS and passives apart by 7.4%.
+  Runs of a four-point tune deck at typical, fast_hot and the two binding
+  crossings gave these attempts:
+
+  - Strip coupling 45.8 fF per group half with a 184 um varactor: the
+    overlap of ADCW 6 and 7 fell to 36 MHz at ff/wcs, 1.08 V, 125 C.
+  - A 240 um varactor: the span fell further (208 MHz at that crossing),
+    because C1 in series limits the varactor's pull on the tank.
+  - C1 of 0.29 pF: span 317 MHz at that crossing, but the weakest tank
+    fell to 0.26 V peak.
+
+  Fixed with 63 um line conductors (47.4 fF per group half), a 0.24 pF C1,
+  184 um varactors and a 17:1 tail mirror. On the schematic the binding
+  crossings read 11.449 GHz low and 12.528 GHz high.
+
+1.10 Extracted core far below the schematic
+  The first drawn core adds about 57 fF of wiring on each tank node and
+  98 fF on each source node (Magic, flattened extraction). Every band moved
+  down by about 1.4 GHz at typical and the varactor span fell from about
+  470 MHz to 196 MHz at ADCW 0, so the top edge and the band overlap are
+  missed on the extracted core (signoff/pending). The tank-node and
+  source-node routes of the core must be redrawn with less coupling before
+  the plan is re-centred.
+
+1.11 Pair dummies against the well
+  The pair dummies were first tied to VSS inside the isolated p-well, whose
+  potential is the source mid-point (about 0.5 V), so their drains formed
+  forward-biased diodes. They are now tied to the well.
+
 2. Buffer, detector and comparator
 ==================================
 
@@ -96,6 +129,24 @@ Each note gives what failed, its cause and the fix.
   ngspice reads '<' and '>' in a .control line as output redirection, so
   stray files appeared and figures were lost. Benches use 'lt', 'gt' and
   'and'.
+
+2.8 Detector margins unbalanced at the weakest tank
+  After the band plan was widened, the weakest tank (ff MOS, wcs passives,
+  1.08 V, 125 C, ADCW 7) reached 0.314 V peak and the running margin fell to
+  79 mV against 112 mV disabled (detect bench, schematic). The divider tap
+  moved from 0.85 VTH to 0.864 VTH (19 and 3 units), which gives 92 mV
+  running and 100 mV disabled there.
+
+2.9 Buffer fault hidden by a peak-to-peak swing
+  With one buffer load ten times too long, one output sits near 0.2 V and
+  the differential output never crosses zero, yet its peak-to-peak value is
+  still 467 mVpp. The doubler switches on the zero crossings, so the main
+  bench takes the swing about zero, twice the smaller of the two peaks.
+
+2.10 Detect bench read low
+  The 2 ps time step damped the tank and the running margin read about
+  6 mV low. The bench holds 1 ps steps and starts the tank from a small
+  differential condition with the tank noise source off.
 
 3. Sequencer and top level
 ==========================
@@ -140,6 +191,13 @@ Each note gives what failed, its cause and the fix.
   there would have been flattered. The source is now sized at -40 C, which
   gives 0.92 or less at every corner.
 
+3.8 Self-test bench cost
+  The tank noise source forced a 20 ps step through the whole self-test run,
+  even with the core off, and the run cost about 8.5 CPU-minutes a corner.
+  The bench enables the core only around each decision and injects the
+  noise in 2 ns bursts ahead of each start, which cut the cost to 0.42 of
+  the earlier run at typical.
+
 4. Flow
 =======
 
@@ -148,6 +206,19 @@ Each note gives what failed, its cause and the fix.
   vco_core came out with 23 of its 32 ports. scripts/netlist.tcl turns the
   continuation lines of the header into real ones.
 
+4.2 Layout rules met on the way
+  The kit's generators and the first routes broke several rules, each
+  mended in the layout script: nBuLay overlap of the NWell ring (nmosi.d),
+  Metal2 beside the gate strap of 0.5 um devices (M2.b), Metal2 and Metal3
+  notches at bridged devices and strip columns (M3.b), a substrate tie
+  contact without diffusion (Cnt.c), a Metal3 end cap at larger finger
+  counts (M3.c1), and a source stub that shorted the tail riser.
+
+4.3 Hierarchical extraction
+  Magic's hierarchical extraction read capacitances about 100 times too
+  high where the device guard rings overlap (1.46 pF from TN to TP). The
+  layout script extracts a flattened copy.
+
 5. Budgets of the plan not met
 ==============================
 
@@ -155,10 +226,13 @@ These figures come from runs of the schematic at the corners named. No row
 of the specification is missed by them, and each stays as it is until the
 corners and the layout are closed.
 
-5.1 Tank amplitude at slow_hot
-  At ADCW 7 and VTUNE 0.1 V the tank reaches 0.365 to 0.375 V peak per side
-  against the 0.40 V budget. Switch and varactor loss rise at 125 C. The
-  detector still decides with 117 mV of running margin there.
+5.1 Tank amplitude and detector margin at the weakest crossing
+  At ADCW 7 and VTUNE 0.1 V, with ff MOS and wcs passives at 1.08 V and
+  125 C, the tank reaches 0.314 V peak per side against the 0.40 V budget
+  (tune bench, schematic). The strongest tank is 0.59 V at ss MOS with bcs
+  passives, 1.32 V and -40 C, so a larger tail current would run into the
+  stress limit. The detector margins there are 92 mV running and 100 mV
+  disabled against 100 mV each.
 
 5.2 Tank Q and loop gain at ADCW 7
   The tank Q at ADCW 7 is about 8.5 at typical and 7.7 at slow_hot against
@@ -179,6 +253,5 @@ corners and the layout are closed.
   or more at every corner, above the 450 mVpp budget.
 
 5.5 Capacitance ratio
-  Cmax over Cmin is 1.30 against 1.32. The tuning rows are met at every
-  corner with 62 MHz (low end, fast_hot) and 323 MHz (high end, slow_hot)
-  to spare.
+  Cmax over Cmin is 1.39 at typical on the schematic. On the extracted core
+  it falls to about 1.24 (item 1.10).

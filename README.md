@@ -38,36 +38,43 @@ and every bench simulates its extraction.
 ## Results
 
 The table gives the worst figure of each row of the specification, and of
-the project's own rows, over the corners that the row covers. Each comes
-from one sign-off run of the schematic (`signoff run signoff/vco12.toml`
-at typical, slow_cold, slow_hot, fast_cold and fast_hot), made before the
-core was drawn. The last row comes from `signoff run signoff/vco_core.toml`
-on the extracted core. The Verilog-A model is not built yet.
+the project's own rows, over the corners that the row covers. The figures
+come from one run of `make test` in the working tree on 2026-12-23, whose
+`signoff run signoff/vco12.toml` simulated the extracted core (Magic,
+flattened, with the isolbox added back) and the schematics of the other
+blocks at typical, slow_cold, slow_hot, fast_cold and fast_hot. The
+schematic column gives the same row from `signoff sim` runs of the
+schematic core on the same design. The Verilog-A model is not built yet.
 
-| Row | Limit | Worst | Corner | Source |
+| Row | Limit | Worst, extracted core | Corner | Schematic core |
 |---|---|---|---|---|
-| tuning_low, lowest frequency (ADCW 7) | at most 11.6 GHz | 11.538 GHz | fast_hot | schematic, tune bench |
-| tuning_high, highest frequency (ADCW 0) | at least 12.4 GHz | 12.723 GHz | slow_hot | schematic, tune bench |
-| band_order, frequency rises as ADCW falls | 1 | 1 | every corner | schematic, tune bench |
-| band_overlap, least adjacent overlap | at least 40 MHz | 124.7 MHz | fast_hot | schematic, tune bench |
-| swing, least output swing into 40 fF | at least 300 mVpp | 579.6 mVpp | slow_hot | schematic, tune bench |
-| startup, EN to 90% amplitude | at most 10 ns | 3.31 ns | slow_hot | schematic, startup bench |
-| supply_current | at most 14 mA | 5.86 mA | typical | schematic, idd bench |
-| selftest_running, mask | 255 | 255 | every corner | schematic, selftest bench |
-| selftest_disabled, mask | 0 | 0 | every corner | schematic, selftest bench |
-| selftest_mismatch, right decisions | 1 | 1 in 20 of 20 samples | typical | schematic, detect bench |
-| function_typical, frequency at ADCW 3, VTUNE 0.55 V | 11.6 to 12.4 GHz | 11.944 GHz | typical | schematic, main bench |
-| function_corners, swing at ADCW 3, VTUNE 0.55 V | at least 300 mVpp | 670.5 mVpp | slow_hot | schematic, main bench |
-| tail_headroom, at 1.08 V and -40 C | at least 0 mV | 108.0 mV | slow_cold | schematic, tail bench |
-| device_stress, at 1.32 V | at most 1.5 V | 1.444 V | slow_cold | schematic, stress bench |
-| model_agreement | at most 1% | not built yet | | model |
-| phase_noise | at most -95 dBc/Hz | not built yet | typical | model estimate |
-| phase_noise_stretch (stretch) | at most -100 dBc/Hz | not built yet | typical | model estimate |
-| logic_bench, logic_reset | 0 | not built yet | | Icarus |
-| flow_routing and the four slack rows | 0 violations, no negative slack | not built yet | | OpenROAD |
-| startup_noise (own row), noise source over .noise | at most 1 | 0.916 | fast_cold | schematic, tanknoise bench |
-| selftest_dead_top (own row), mask stopped at code 7 | 127 | 127 | every corner | schematic, selftest bench |
-| tail_headroom of the drawn core, at 1.08 V and -40 C | at least 0 mV | 161.3 mV | slow_cold | extracted layout, core bench |
+| tuning_low, lowest frequency (ADCW 7) | at most 11.6 GHz | 10.628 GHz | fast_hot | 11.249 GHz |
+| tuning_high, highest frequency (ADCW 0) | at least 12.4 GHz | 11.369 GHz, missed | slow_hot | 12.769 GHz |
+| band_order, frequency rises as ADCW falls | 1 | 1 | every corner | 1 |
+| band_overlap, least adjacent overlap | at least 40 MHz | 4.4 MHz, missed | fast_hot | 81.4 MHz |
+| swing, least output swing into 40 fF | at least 300 mVpp | 549.6 mVpp | slow_hot | 527.5 mVpp |
+| startup, EN to 90% amplitude | at most 10 ns | 3.19 ns | slow_hot | 4.59 ns |
+| supply_current | at most 14 mA | 6.30 mA | typical | 6.27 mA |
+| selftest_running, mask | 255 | 255 | every corner | |
+| selftest_disabled, mask | 0 | 0 | every corner | |
+| selftest_mismatch, right decisions | 1 | 1 in 20 of 20 samples | typical | |
+| function_typical, frequency at ADCW 3, VTUNE 0.55 V | 11.6 to 12.4 GHz | 10.915 GHz, missed | typical | 11.794 GHz |
+| function_corners, swing at ADCW 3, VTUNE 0.55 V | at least 300 mVpp | 661.1 mVpp | slow_hot | 666.4 mVpp |
+| tail_headroom, at 1.08 V and -40 C | at least 0 mV | 148.4 mV | slow_cold | 98.3 mV |
+| device_stress, at 1.32 V | at most 1.5 V | 1.434 V | slow_cold | 1.450 V |
+| model_agreement | at most 1% | not built yet | | |
+| phase_noise | at most -95 dBc/Hz | not built yet | typical | |
+| phase_noise_stretch (stretch) | at most -100 dBc/Hz | not built yet | typical | |
+| logic_bench, logic_reset | 0 | not built yet | | |
+| flow_routing and the four slack rows | 0 violations, no negative slack | not built yet | | |
+| startup_noise (own row), noise source over .noise | at most 1 | 0.900 | fast_cold | |
+| selftest_dead_top (own row), mask stopped at code 7 | 127 | 127 | every corner | |
+| comparator_offset (own row), 3 sigma of 20 samples | at most 25 mV | 11.2 mV | typical | |
+
+The configuration signoff/vco12_crossings.toml holds the tuning, swing,
+stress and self-test rows at the crossings where the first band plan
+missed, and signoff/vco_core.toml the drawn core alone (DRC, extraction and
+tail_headroom on the core bench). Their figures are in the datasheet.
 
 Rows that are not met, and parts that are not built yet, are listed in
 [signoff/pending](signoff/pending). The datasheet is
