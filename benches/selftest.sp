@@ -35,29 +35,31 @@ vrst_s   rst_src   0 pwl(0 0 4n 0 4.05n {vdd})
 vtest_s  test_src  0 pwl(0 0 7n 0 7.05n {vdd} 249n {vdd} 249.05n 0 256n 0
 +                        256.05n {vdd} 499n {vdd} 499.05n 0 506n 0 506.05n {vdd})
 
-* EN rises 6 ns before each decision of the running and stopped passes and
-* falls 2 ns after it, so the core starts afresh for every code and does
-* not run while no decision needs it. With a hold time constant of 1.7 to
+* EN rises 4 ns before each code of the running and stopped passes begins,
+* 14 ns before its decision, and falls 2 ns after it, so the core starts
+* afresh for every code and does not run while no decision needs it. The
+* 14 ns cover the slowest start (7.2 ns to 90% at slow_hot) and the
+* detector's settling. With a hold time constant of 1.7 to
 * 2.6 ns the detector has cleared 18 ns after EN falls, at the next
 * decision, so a code that does not start still reads 0. In the stopped pass
 * EN stays high through code 6 and falls as code 7 begins (652 ns), 10 ns
 * before its decision.
 ven_s    en_src    0 pwl(0 0
-+   16n 0  16.05n {vdd}  24n {vdd}  24.05n 0
-+   36n 0  36.05n {vdd}  44n {vdd}  44.05n 0
-+   56n 0  56.05n {vdd}  64n {vdd}  64.05n 0
-+   76n 0  76.05n {vdd}  84n {vdd}  84.05n 0
-+   96n 0  96.05n {vdd} 104n {vdd} 104.05n 0
-+  116n 0 116.05n {vdd} 124n {vdd} 124.05n 0
-+  136n 0 136.05n {vdd} 144n {vdd} 144.05n 0
-+  156n 0 156.05n {vdd} 164n {vdd} 164.05n 0
-+  516n 0 516.05n {vdd} 524n {vdd} 524.05n 0
-+  536n 0 536.05n {vdd} 544n {vdd} 544.05n 0
-+  556n 0 556.05n {vdd} 564n {vdd} 564.05n 0
-+  576n 0 576.05n {vdd} 584n {vdd} 584.05n 0
-+  596n 0 596.05n {vdd} 604n {vdd} 604.05n 0
-+  616n 0 616.05n {vdd} 624n {vdd} 624.05n 0
-+  636n 0 636.05n {vdd} 652n {vdd} 652.05n 0)
++    8n 0   8.05n {vdd}  24n {vdd}  24.05n 0
++   28n 0  28.05n {vdd}  44n {vdd}  44.05n 0
++   48n 0  48.05n {vdd}  64n {vdd}  64.05n 0
++   68n 0  68.05n {vdd}  84n {vdd}  84.05n 0
++   88n 0  88.05n {vdd} 104n {vdd} 104.05n 0
++  108n 0 108.05n {vdd} 124n {vdd} 124.05n 0
++  128n 0 128.05n {vdd} 144n {vdd} 144.05n 0
++  148n 0 148.05n {vdd} 164n {vdd} 164.05n 0
++  508n 0 508.05n {vdd} 524n {vdd} 524.05n 0
++  528n 0 528.05n {vdd} 544n {vdd} 544.05n 0
++  548n 0 548.05n {vdd} 564n {vdd} 564.05n 0
++  568n 0 568.05n {vdd} 584n {vdd} 584.05n 0
++  588n 0 588.05n {vdd} 604n {vdd} 604.05n 0
++  608n 0 608.05n {vdd} 624n {vdd} 624.05n 0
++  628n 0 628.05n {vdd} 652n {vdd} 652.05n 0)
 vadcw0_s adcw0_src 0 {vdd}
 vadcw1_s adcw1_src 0 {vdd}
 vadcw2_s adcw2_src 0 0
@@ -78,7 +80,7 @@ radcw2 adcw2_src adcw2 50
 * pass gets the bursts as well, so a tail that leaks enough to oscillate
 * would still start there. A current source takes no repeat or delay, so
 * the PWL is a voltage that drives a 1 S transconductance.
-vburst   burst     0 pwl(0 0 20n 0) r=0 td=15.5n
+vburst   burst     0 pwl(0 0 20n 0) r=0 td=7.5n
 gburst   xdut.xrf.tp xdut.xrf.tn burst 0 1
 
 * ------------------------------------------------------------------ analysis

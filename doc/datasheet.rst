@@ -14,7 +14,7 @@ of a 24 GHz level-sensing radar, ahead of an on-chip doubler. It covers
 11.6 to 12.4 GHz from 1.08 to 1.32 V and -40 to 125 C in eight
 overlapping bands.
 
-The tank is a differential transmission line of 0.64 nH with its centre
+The tank is a differential transmission line of 0.42 nH with its centre
 tap at VDD and a Q of 12. Seven groups of Metal1 to Metal4 strips lie
 under the line, and each group is split into a half under each conductor.
 An NMOS switch joins the two halves of a group at the virtual ground, which
@@ -26,7 +26,7 @@ within a band, and the frequency falls as VTUNE rises.
 The core is a cross-coupled sg13_lv NMOS pair in an isolated p-well, with
 its gates at VDD through the line, C1 from each gate to its own source and
 the varactors AC-coupled to the sources. A single-stage mirror from IREF
-sets 1.5 mA in each tail, and EN closes a series switch in each tail. An
+sets 2.0 mA in each tail, and EN closes a series switch in each tail. An
 AC-coupled CML buffer with rppd loads drives the doubler. An npn13G2 peak
 detector and a StrongARM comparator check the amplitude in self-test.
 
@@ -81,8 +81,11 @@ The macro has the pins below. Logic levels are VSS and VDD.
 3. Performance
 ==============
 
-The figures below come from the sign-off run of the schematic
-(``signoff run signoff/vco12.toml``) over the five corners of the
+The figures of this section come from the sign-off run of the first
+schematic, before the core was drawn and the band plan re-centred on its
+extraction. The results table of the README gives the figures of the
+current design on the extracted core. The first run
+(``signoff run signoff/vco12.toml``) covered the five corners of the
 specification: typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss,
 wcs passives, 1.08 V), fast_cold and fast_hot (ff, bcs passives, 1.32 V).
 Each figure is the worst over the corners that its row covers, at the
@@ -339,12 +342,12 @@ size is noted beside the device in the schematic.
    * - Cell
      - Main devices
    * - vco_core
-     - pair 64 um / 0.13 um (2 x 16 fingers) in a 44.66 um x 7.96 um
-       isolbox; varactors 152 um / 0.5 um (4 x 19 fingers); mirror unit
-       8 um / 0.5 um, 15 units a tail; enable switches 160 um / 0.13 um;
-       strip switches 28 um / 0.13 um (about 24 ohm on, 18 fF off per side)
+     - pair 96 um / 0.13 um (2 x 24 fingers) in a 60.98 um x 7.96 um
+       isolbox; varactors 184 um / 0.5 um (4 x 23 fingers); mirror unit
+       8 um / 0.5 um, 20 units a tail; enable switches 80 um / 0.13 um;
+       strip switches 28 um / 0.13 um
    * - core_passives
-     - C1 0.2 pF and varactor coupling 2.4 pF (cap_cmim); VTUNE feeds
+     - C1 0.255 pF and varactor coupling 2.4 pF (cap_cmim); VTUNE feeds
        1.6 kohm, well feeds 10 kohm and strip returns 36 kohm (rppd)
    * - cml_buffer
      - coupling 19 fF, pair 12 um / 0.13 um, rppd loads 243 ohm, 30
@@ -357,7 +360,7 @@ size is noted beside the device in the schematic.
        TEST, NOR SR latch behind inverter-pair buffers
 
 The tank line (spice/tank_line.spice) is a lumped model outside the drawn
-core. Its strip coupling of 36.6 fF per group half comes from the
+core. Its strip coupling of 60.2 fF per group half comes from the
 TopMetal1 conductors over the Metal4 and Metal3 strips, with the oxide
 thicknesses of the SG13G2 Process Specification (sections 1.1 and 2.16),
 referred to the terminals by the linear voltage along the shorted line.
@@ -366,7 +369,7 @@ referred to the terminals by the linear voltage along the shorted line.
 ==============
 
 The core is drawn in Magic from the kit's device generators by
-``make layout`` (layout/vco_core.tcl). It measures 100.9 um by 39.9 um and
+``make layout`` (layout/vco_core.tcl). It measures 107.7 um by 40.7 um and
 has the pair along its top edge, where TP and TN leave for the line, and
 the strip switch column on its right with the strip ports on its top
 edge. Every device size is set in one table at the top of the script, so
@@ -390,19 +393,18 @@ its own p-tap ring, and the rings of neighbours overlap.
    * - Row
      - Arrangement
    * - pair
-     - M1 and M2 as two 16-finger segments each, ABBA, with a 2-finger dummy
+     - M1 and M2 as two 24-finger segments each, ABBA, with a 2-finger dummy
        at each end, in the isolbox. The ntap ring is on VDD and the p-taps
        of the segments are the PW pin.
    * - enable
-     - ME1 on the left and ME2 on the right, 80 fingers each, mirrored about
+     - ME1 on the left and ME2 on the right, 40 fingers each, mirrored about
        the centre line
    * - mirror
-     - three rows of eleven 4-finger units with a dummy at each end. MB0 is
-       at the centre, MT1 and MT2 fill a checkerboard about it, and the
-       pair beside MB0 is the one place where the pattern is broken (15
-       units each). Two corner units are dummies.
+     - three rows of fourteen 4-finger units with a dummy at each end. MB0
+       is at the centre, MT1 and MT2 fill a checkerboard about it, and the
+       unit beside MB0 is a dummy, so that each tail keeps 20 units.
    * - varactors
-     - four columns of two 19-finger devices, MV1 in the outer columns and
+     - four columns of two 23-finger devices, MV1 in the outer columns and
        MV2 in the inner ones (ABBA in both rows)
    * - strip switches
      - MS1 to MS7 in one column, 14 fingers each
@@ -413,18 +415,23 @@ isolated p-well, whose bulk is PW, and LVS drops them as shorted devices.
 6.2 Routing
 -----------
 
-Source and drain fingers are strapped on Metal3 over each device, and the
-gate straps of the generators are tied by Metal3 bands. Metal4 stubs join
-the straps of the pair to four Metal3 tracks, TP and TN above the well and
-SP and SN below it. The TP and TN tracks are mirror-symmetric about the
-centre line, the SP and SN tracks are mirror images of each other, and
-the enable switches reach SP and SN through four stubs each. The
-mirror rows carry TLP, TLN, VSS and NBIAS on Metal3 to Metal4 risers at
-both ends, and the TLP and TLN risers end on the source straps of ME1 and
-ME2. The strip switches bring SkP and SkN up on Metal4 lines to the top
-edge of their column, where the strip ports are labelled. Every pin of
-the schematic is labelled on metal in the top cell. TLP and TLN are
-labelled too, so that benches can probe them.
+Source and drain fingers are strapped on Metal3 over each device. The
+pair and the strip switches take their drain vias in the upper half of
+each finger and their source vias in the lower half, which cuts the
+drain-source coupling of a finger from 0.53 fF to 0.31 fF. Metal4 stubs
+join the straps of the pair to four Metal3 tracks, TP and TN above the
+well and SP and SN below it, each pair of tracks 1.4 um apart. The pair
+gates are tapped once a segment, and EN joins the two enable switches
+only at their inner ends. The enable switches reach SP and SN through
+four stubs each. Each mirror row carries TLP and TLN on Metal3 straps 1 um
+apart with the VSS strap between them, and the two straps end at the
+mirror, where TLP and TLN rise on Metal4 over the end dummies to the
+source straps of ME1 and ME2. VSS and NBIAS run on to risers at both
+edges of the core. The lower varactor row swaps its gate bands, so that no
+VGP band runs beside a VGN band. The strip switches bring SkP and SkN up
+on Metal4 lines to the top edge of their column, where the strip ports are
+labelled. Every pin of the schematic is labelled on metal in the top cell.
+TLP and TLN are labelled too, so that benches can probe them.
 
 6.3 Extracted capacitance
 -------------------------
@@ -453,47 +460,49 @@ model's fringe capacitance.
      - other
      - total
    * - TP
-     - 1.7
+     - 2.0
      - 
-     - 16.7
-     - 20.0
-     - 4.2
-     - 13.3
-     - 0.8
-     - 56.7
+     - 13.5
+     - 17.2
+     - 5.2
+     - 19.1
+     - 1.0
+     - 58.0
    * - TN
-     - 2.5
-     - 16.7
+     - 4.0
+     - 13.5
      - 
-     - 4.3
-     - 19.9
-     - 13.0
+     - 5.3
+     - 17.2
+     - 18.5
      - 0.6
-     - 57.0
+     - 59.1
    * - SP
-     - 3.2
-     - 20.0
-     - 4.3
+     - 2.4
+     - 17.2
+     - 5.3
      - 
-     - 3.2
-     - 0.9
-     - 66.0
-     - 97.6
+     - 2.9
+     - 1.3
+     - 31.0
+     - 60.1
    * - SN
-     - 3.2
-     - 4.3
-     - 19.9
-     - 3.2
+     - 2.4
+     - 5.2
+     - 17.2
+     - 2.9
      - 
-     - 0.6
-     - 66.9
-     - 98.1
+     - 0.8
+     - 31.4
+     - 60.0
 
-Most of "other" on SP and SN is the enable switch itself, 49.5 fF to its
-own source (TLP, TLN) and 16 to 17 fF to EN. The wiring of the whole core
-is 995 fF. The estimates of the routes outside the core (4 fF on each tank
-node, 3 fF on IREF, 1 fF on each strip tap) are placed at the level above,
-in the analog part of the macro.
+Most of "other" on SP and SN is the enable switch itself, 24.8 fF to its
+own source (TLP, TLN), which the closed switch shunts, and 5.6 fF to EN.
+The tail drains carry 62 fF to VSS and 26 fF to NBIAS each, and 5.3 fF to
+each other. The wiring of the whole core is 550 fF. The estimates of the
+routes outside the core (4 fF on each tank node, 3 fF on IREF, 1 fF on
+each strip tap) are placed at the level above, in the analog part of the
+macro.
 
 6.4 Layout checks
 -----------------
@@ -510,9 +519,9 @@ area and perimeter within 0.5%, its well on PW and its substrate on VSS.
 
 The generator's nBuLay ends 0.365 um inside the NWell ring, short of the
 0.62 um overlap of rule nmosi.d, so the layout script widens it by 0.3 um.
-Devices of 0.5 um length take their source and drain via1 over 70% of the
-finger, because the generator's full column leaves Metal2 0.15 um from the
-gate strap.
+Devices of 0.5 um length take their source and drain via1 over 70% or
+80% of the finger, because the generator's full column leaves Metal2
+0.15 um from the gate strap.
 
 6.5 Core sign-off
 -----------------
@@ -531,30 +540,28 @@ figures of ``signoff run signoff/vco_core.toml``, from the extracted layout.
      - Headroom (mV)
      - Limit (mV)
    * - typical
-     - 200.8
+     - 145.8
      - at least 0
    * - slow_cold, slow_hot
-     - 161.3
+     - 107.6
      - at least 0
    * - fast_cold, fast_hot
-     - 246.7
+     - 190.6
      - at least 0
 
-The schematic's tail bench reported 108.0 mV at slow_cold before the core
-was drawn.
+The headroom is less than on the first drawn core (161.3 mV at slow_cold),
+because the enable switches are half as wide and the tails carry 2.0 mA
+instead of 1.7 mA.
 
 6.6 Effect on the bands
 -----------------------
 
-The extracted core lowers every band. The table compares the tune bench
-at the typical corner on the schematic core
+The drawn core lowers every band. The table compares the tune bench at
+the typical corner on the schematic core
 (``signoff sim signoff/vco12.toml tune --corner typical --schematic``) and
-on the extracted core (the same command without ``--schematic``). The main
-bench on the extracted core gives 11.01 GHz at ADCW 3 and VTUNE 0.55 V
-(typical), against 11.94 GHz on the schematic. At fast_hot the extracted
-core gives f_high_ghz 11.620 and overlap_min_mhz 24.2, against 124.7 MHz on
-the schematic. tuning_high, function_typical and band_overlap are
-therefore not met until the band plan is re-centred.
+on the extracted core (sign-off run of the README results), both with the
+band plan that is centred on the extraction. The schematic core carries
+no wire loads inside the core.
 
 .. list-table::
    :header-rows: 1
@@ -563,18 +570,18 @@ therefore not met until the band plan is re-centred.
    * - Figure (typical)
      - Schematic core
      - Extracted core
-   * - f_low_ghz (ADCW 7, VTUNE 1.0 V)
-     - 11.260
-     - 10.599
-   * - f_high_ghz (ADCW 0, VTUNE 0.1 V)
-     - 12.861
-     - 11.494
-   * - overlap_min_mhz
-     - 189.0
-     - 62.6
-   * - swing_min_mvpp
-     - 795.7
-     - 803.1
+   * - tuning_low (ADCW 7, VTUNE 1.0 V)
+     - 11.576 GHz
+     - 11.080 GHz
+   * - tuning_high (ADCW 0, VTUNE 0.1 V)
+     - 14.131 GHz
+     - 12.764 GHz
+   * - band_overlap
+     - 282.0 MHz
+     - 109.1 MHz
+   * - swing
+     - 659.0 mVpp
+     - 706.5 mVpp
 
 7. Verification
 ===============
@@ -647,12 +654,12 @@ The comparator source impedance is that of the REF output of
 peak_detector, from an .ac run at its operating point at typical (TP and TN
 at VDD, VTH 1.00 V): 3.6 kohm at low frequency and 46 fF from 1 to 10 GHz.
 
-The selftest bench enables the core only from 6 ns before each decision
-to 2 ns after it, so the core restarts for every code. In the stopped pass
-EN stays high through code 6 and falls as code 7 begins. The bench
+The selftest bench enables the core only from 14 ns before each decision
+(4 ns before its code begins) to 2 ns after it, so the core restarts for
+every code. In the stopped pass EN falls as code 7 begins. The bench
 replaces the tank source by bursts of the same density, 2 ns long and
 20 ns apart, each starting 0.5 ns before an EN rise, so the time step can
 grow while the core is off.
-THERM therefore steps while the core is off, and each decision is taken
-after a fresh start at its code; a band change under a running core is
-not run by this bench.
+The core therefore starts in the band of the code before and steps to
+its own band 4 ns later; a band change under a core that has run for a
+whole code is not run by this bench.

@@ -145,14 +145,17 @@ run that made them.
      - The band plan misses at the crossings of MOS against passives:
        11.769 GHz low with ss MOS and bcs passives at 1.08 V and 125 C.
      - major
-     - 63 um line conductors, 0.24 pF C1, 184 um varactors, 17:1 tail
-       mirror. Cmax over Cmin of 1.39 at typical on the schematic.
+     - A core redrawn with less coupling at its tank, source and tail
+       nodes, 80 um line conductors at 6.55 um spacing (60.2 fF per group
+       half), 0.255 pF C1, 184 um varactors, 80 um enable switches, a 96 um
+       pair and a 20:1 tail mirror (doc/failures.rst, 1.10 and 1.12).
      - make crossings (doc/crossings.rst) and signoff/vco12_crossings.toml,
        which keeps the tuning rows at ss/bcs 1.08 V 125 C, ss/bcs 1.32 V
-       -40 C and ff/wcs 1.08 V 125 C. Schematic: 11.449 GHz low and
-       12.528 GHz high at the binding crossings. Extracted core: the top
-       edge and the overlap are missed (signoff/pending), because the drawn
-       core's wiring pulls the bands down by about 1.4 GHz.
+       -40 C and ff/wcs 1.08 V 125 C. Extracted core: 11.542 GHz low
+       (ss/bcs 1.08 V 125 C) and 12.453 GHz high with 52.3 MHz overlap
+       (ff/wcs 1.08 V 125 C); at the locked corners 11.347 GHz low
+       (fast_hot), 12.650 GHz high (slow_cold) and 64.5 MHz overlap
+       (fast_hot). The self-test mask misses at slow_hot (signoff/pending).
    * - 9
      - The comparator offset is not reported.
      - minor

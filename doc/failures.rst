@@ -75,18 +75,50 @@ Each note gives what failed, its cause and the fix.
   crossings read 11.449 GHz low and 12.528 GHz high.
 
 1.10 Extracted core far below the schematic
-  The first drawn core adds about 57 fF of wiring on each tank node and
-  98 fF on each source node (Magic, flattened extraction). Every band moved
-  down by about 1.4 GHz at typical and the varactor span fell from about
-  470 MHz to 196 MHz at ADCW 0, so the top edge and the band overlap are
-  missed on the extracted core (signoff/pending). The tank-node and
-  source-node routes of the core must be redrawn with less coupling before
-  the plan is re-centred.
+  The first drawn core added about 57 fF of wiring on each tank node and
+  98 fF on each source node (Magic, flattened extraction), and its tail
+  drains TLP and TLN coupled 66 fF to each other along mirror straps that
+  ran 92 um at 0.21 um spacing. Every band moved down by about 1.4 GHz at
+  typical and the varactor span fell from about 470 MHz to 196 MHz at
+  ADCW 0. The core was redrawn: the mirror straps end at the mirror with a
+  VSS strap between TLP and TLN (66 fF to 4.4 fF), the pair and the strip
+  switches take their drain vias in the upper half of each finger and
+  their source vias in the lower half (0.53 fF to 0.31 fF between drain
+  and source per finger), TP and TN and SP and SN run 1.4 um apart, the
+  pair gates are tapped at one point instead of a Metal3 band, the EN band
+  is only as long as the join of the two switches, and the lower varactor
+  row swaps its gate bands. With the first sizes this gave 40 fF on each
+  tank node and Cmax over Cmin of 1.276 at typical (four-point tune deck,
+  extracted core), still short of the 1.34 that the crossings need.
 
 1.11 Pair dummies against the well
   The pair dummies were first tied to VSS inside the isolated p-well, whose
   potential is the source mid-point (about 0.5 V), so their drains formed
   forward-biased diodes. They are now tied to the well.
+
+1.12 Band plan on the extracted core
+  The strip node of a switched-off group carries about 65 fF (line, switch
+  junctions and overlap, and wiring), so a group half of 47.4 fF stepped
+  only 20 fF. The four-point tune deck on the redrawn extraction, at
+  typical, ss/bcs 1.08 V 125 C and ff/wcs 1.08 V 125 C, gave these
+  attempts:
+
+  - Strip coupling 65 fF, C1 0.32 pF: range met, but the overlap of ADCW 6
+    and 7 fell to -3 MHz at ff/wcs and the weakest tank to 0.10 V.
+  - 60 fF, C1 0.30 pF: overlap 7 MHz at ff/wcs.
+  - 60 fF, C1 0.30 pF, enable switches 80 um: overlap 71 MHz there. With
+    a 23:1 tail every tuning row was met in a full sign-off run, but
+    start-up took 12.0 ns at slow_hot, the self-test mask read 15 there,
+    and the device stress reached 1.513 V at slow_cold and 1.546 V at
+    ss/bcs 1.32 V -40 C.
+  - The same with a 96 um pair, C1 0.24 to 0.30 pF and a 20:1 tail
+    (startup and stress benches at slow_hot and slow_cold): start-up 6.1
+    to 12.5 ns and stress 1.43 V. A smaller C1 starts faster, a wider pair
+    adds gm but also tank capacitance.
+
+  Fixed with 80 um line conductors at 6.55 um spacing (60.2 fF per group
+  half, 0.212 nH a side), C1 0.255 pF, 80 um enable switches, a 96 um pair
+  and a 20:1 tail.
 
 2. Buffer, detector and comparator
 ==================================
@@ -198,6 +230,17 @@ Each note gives what failed, its cause and the fix.
   noise in 2 ns bursts ahead of each start, which cut the cost to 0.42 of
   the earlier run at typical.
 
+3.9 Self-test mask at slow_hot
+  With the re-centred band plan the core takes 7.3 ns to 90% amplitude at
+  slow_hot (startup bench, extracted core). The self-test bench enabled
+  the core 6 ns before each decision, then 10 ns, then 14 ns, and the
+  mask read 15 (23:1 tail), 63 and 62 there. ADCW 6 and 7 still read 0
+  with the longest window, so the cause is not the window alone: the
+  weaker tank at those codes (406 mVpp least buffer swing at slow_hot) no
+  longer clears the detector threshold at VTUNE 0.55 V. The detector tap,
+  set for the first band plan, is not yet re-set, and the two mask rows
+  stand in signoff/pending. EN rises 14 ns before each decision.
+
 4. Flow
 =======
 
@@ -212,7 +255,13 @@ Each note gives what failed, its cause and the fix.
   Metal2 beside the gate strap of 0.5 um devices (M2.b), Metal2 and Metal3
   notches at bridged devices and strip columns (M3.b), a substrate tie
   contact without diffusion (Cnt.c), a Metal3 end cap at larger finger
-  counts (M3.c1), and a source stub that shorted the tail riser.
+  counts (M3.c1), and a source stub that shorted the tail riser. The
+  redrawn core met a Metal3 end cap at the short mirror straps (M3.c1), a
+  Metal2 notch between the diode's bridge and its longer source columns
+  (M2.b, the diode keeps 70% columns), and an enable stub beside a pair
+  source stub (M4.b). Leaving out the bottom gate contacts (botc 0) moved
+  the generator's geometry off the rows and broke Metal1 and Metal2
+  spacing, so the generated devices keep both contacts.
 
 4.3 Hierarchical extraction
   Magic's hierarchical extraction read capacitances about 100 times too
@@ -227,12 +276,11 @@ of the specification is missed by them, and each stays as it is until the
 corners and the layout are closed.
 
 5.1 Tank amplitude and detector margin at the weakest crossing
-  At ADCW 7 and VTUNE 0.1 V, with ff MOS and wcs passives at 1.08 V and
-  125 C, the tank reaches 0.314 V peak per side against the 0.40 V budget
-  (tune bench, schematic). The strongest tank is 0.59 V at ss MOS with bcs
-  passives, 1.32 V and -40 C, so a larger tail current would run into the
-  stress limit. The detector margins there are 92 mV running and 100 mV
-  disabled against 100 mV each.
+  With ff MOS and wcs passives at 1.08 V and 125 C the self-test decided
+  right in 20 of 20 mismatch samples with 43.8 mV or more of running
+  margin and 88.1 mV or more of disabled margin, against 100 mV each in the
+  plan (detect bench, extracted core). The strongest tank, at ss MOS with
+  bcs passives, 1.32 V and -40 C, holds the device stress at 1.416 V.
 
 5.2 Tank Q and loop gain at ADCW 7
   The tank Q at ADCW 7 is about 8.5 at typical and 7.7 at slow_hot against
@@ -253,5 +301,6 @@ corners and the layout are closed.
   or more at every corner, above the 450 mVpp budget.
 
 5.5 Capacitance ratio
-  Cmax over Cmin is 1.39 at typical on the schematic. On the extracted core
-  it falls to about 1.24 (item 1.10).
+  Cmax over Cmin is 1.39 at typical on the first schematic. On the first
+  drawn core it fell to about 1.24 (item 1.10); the redrawn core and the
+  band plan of item 1.12 bring it to about 1.33 on the extracted core.

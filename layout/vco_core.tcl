@@ -4,28 +4,41 @@
 
 # ------------------------------------------------------------------ sizes
 # Fingers of one drawn device. M1 and M2 are two pair segments each, MV1 and
-# MV2 four varactor segments each, MT1 and MT2 seventeen mirror units each.
-# Long devices take a shorter via1 column (cover, in %) to keep Metal2 clear
-# of the gate strap.
+# MV2 four varactor segments each, MT1 and MT2 twenty mirror units each.
+# drain and source give the via1 column of each side in % of the contact
+# (the generator's viadrn and viasrc): long devices take a shorter column to
+# keep Metal2 clear of the gate strap; a signed value anchors the column at
+# one end (- at the top, + at the bottom). The pair and the strip switches
+# put their drain vias in the upper half and their source vias in the lower
+# half, so that drain and source Metal2 do not face each other along
+# the fingers: in a 14-finger device that cuts the drain-source coupling of
+# each finger from 0.53 fF to 0.31 fF (flat Magic extraction of one device).
+# The mirror diode keeps 70% columns, so that its drain bridge clears its
+# source columns.
 
 set size {
-    pair      {nf 16  w 2  l 0.13  cover 100}
-    pairdummy {nf 2   w 2  l 0.13  cover 100}
-    varactor  {nf 23  w 2  l 0.5   cover 70}
-    mirror    {nf 4   w 2  l 0.5   cover 70}
-    enable    {nf 80  w 2  l 0.13  cover 100}
-    strip     {nf 14  w 2  l 0.13  cover 100}
+    pair      {nf 24  w 2  l 0.13  drain -45  source +45}
+    pairdummy {nf 2   w 2  l 0.13  drain 100  source 100}
+    varactor  {nf 23  w 2  l 0.5   drain 70   source 70}
+    mirror    {nf 4   w 2  l 0.5   drain 80   source 80}
+    diode     {nf 4   w 2  l 0.5   drain 70   source 70}
+    enable    {nf 40  w 2  l 0.13  drain 100  source 100}
+    strip     {nf 14  w 2  l 0.13  drain -45  source +45}
 }
 
 # ------------------------------------------------------------------ plan
 # Row centres, tracks and riser pitch in um; the core is mirrored about x = 0.
+# TP and TN, and SP and SN, run 1.4 um apart: Magic's Metal3 sidewall term is
+# 37.7 aF/um over (gap - 0.045 um), so a 0.6 um gap would couple them three
+# times as much, and a coupling between the two halves counts twice in the
+# differential mode.
 
 set plan {
     pair      0.0
     tp        5.0
-    tn        6.2
+    tn        7.0
     sp       -5.0
-    sn       -6.2
+    sn       -7.0
     enable   -9.5
     mirror  -14.6
     varactor -25.5
@@ -75,9 +88,10 @@ proc device {name kind cx cy} {
     global size
     set params [sg13g2::sg13_lv_nmos_defaults]
     dict for {key value} [dict get $size $kind] {
-        if {$key eq "cover"} {
-            dict set params viasrc $value
+        if {$key eq "drain"} {
             dict set params viadrn $value
+        } elseif {$key eq "source"} {
+            dict set params viasrc $value
         } else {
             dict set params $key $value
         }
@@ -157,15 +171,14 @@ proc gatey {dev side} {
     }
 }
 
-# Metal3 band on a gate strap, tied to it by via2, with 0.2 um of endcap
-proc gateband {dev side {x1 {}} {x2 {}}} {
+# short Metal3 tap on a gate strap from x1 to x2, with via2 where it lies
+# over the strap; the generator's strap carries the gate along the device
+proc gatetap {dev side x1 x2} {
     set y [gatey $dev $side]
-    if {$x1 eq ""} {
-        set x1 [expr {[column $dev 0] - 0.1}]
-        set x2 [expr {[column $dev [dict get $dev nf]] + 0.1}]
-    }
     hline metal3 $x1 $x2 $y 0.2
-    gatevia $dev $side
+    set v1 [expr {max($x1 + 0.1, [column $dev 0] + 0.1)}]
+    set v2 [expr {min($x2 - 0.1, [column $dev [dict get $dev nf]] - 0.1)}]
+    rect via2 $v1 [expr {$y - 0.1}] $v2 [expr {$y + 0.1}]
 }
 
 proc gatevia {dev side} {
@@ -256,12 +269,13 @@ foreach entry $pair {
     if {$kind eq "D"} { continue }
     set cx [dict get $dev cx]
     set side [expr {$cx < 0 ? -1 : 1}]
-    strap $dev drain  0.5 0.6
-    strap $dev source -0.5 0.6
-    gateband $dev 1
-    stub [expr {$cx + 2.0 * $side}] [expr {$yP + 0.5}] 0.6 [dict get $plan [dict get $net $kind drain]] $track
+    strap $dev drain  0.45 0.3
+    strap $dev source -0.45 0.3
+    set gx [expr {$cx - 2.0 * $side}]
+    gatetap $dev 1 [expr {$gx - 0.6}] [expr {$gx + 0.6}]
+    stub [expr {$cx + 2.0 * $side}] [expr {$yP + 0.45}] 0.3 [dict get $plan [dict get $net $kind drain]] $track
     stub [expr {$cx - 2.0 * $side}] [gatey $dev 1] 0.2 [dict get $plan [dict get $net $kind gate]] $track
-    stub $cx [expr {$yP - 0.5}] 0.6 [dict get $plan [dict get $net $kind source]] $track
+    stub $cx [expr {$yP - 0.45}] 0.3 [dict get $plan [dict get $net $kind source]] $track
 }
 
 # ------------------------------------------------------------------ isolbox
@@ -289,115 +303,145 @@ foreach dev [list $me1 $me2] {
     strap $dev drain  0.5 0.6
     strap $dev source -0.5 0.6
 }
-gateband $me1 1 [expr {[column $me1 0] - 0.1}] [expr {[column $me2 [dict get $me2 nf]] + 0.1}]
-gateband $me2 1
+# EN is a static level: the generator's gate straps carry it along each
+# device, and a short Metal3 band joins the two at their inner ends, where
+# the port sits. A band along the whole strap would add 6 fF from EN to SP.
+set gy [gatey $me1 1]
+hline metal3 [expr {[column $me1 [dict get $me1 nf]] - 2.0}] [expr {[column $me2 0] + 2.0}] $gy 0.2
+rect via2 [expr {[column $me1 [dict get $me1 nf]] - 1.9}] [expr {$gy - 0.1}] \
+    [expr {[column $me1 [dict get $me1 nf]] - 0.1}] [expr {$gy + 0.1}]
+rect via2 [expr {[column $me2 0] + 0.1}] [expr {$gy - 0.1}] \
+    [expr {[column $me2 0] + 1.9}] [expr {$gy + 0.1}]
 
-foreach offset {-12 -4 4 12} {
-    stub [expr {-$ecx + $offset}] [expr {$yE + 0.5}] 0.6 [dict get $plan sp] $track
-    stub [expr {$ecx + $offset}] [expr {$yE + 0.5}] 0.6 [dict get $plan sn] $track
+# four drain stubs each, clear of the pair's source stubs
+set reach [expr {0.4 * $enw}]
+foreach offset {-0.25 -0.06 0.08 0.41} {
+    stub [expr {-$ecx + $offset * $enw}] [expr {$yE + 0.5}] 0.6 [dict get $plan sp] $track
+    stub [expr {$ecx - $offset * $enw}] [expr {$yE + 0.5}] 0.6 [dict get $plan sn] $track
 }
 
 # ------------------------------------------------------------------ tail mirror
-# Three rows of twelve units with a dummy at each end. A is MT1 (TLP), B is
+# Three rows of ncol units with a dummy at each end. A is MT1 (TLP), B is
 # MT2 (TLN), the diode MB0 sits at the centre of the middle row. A and B
 # fill the checkerboard about the diode, and the site beside it takes a
-# dummy so that each side keeps seventeen units.
+# dummy so that each side keeps (3 ncol - 2) / 2 units.
 
+set ncol 14
 set unit [span mirror]
 set rowh [rowheight mirror]
+set mid  [expr {($ncol - 1) / 2.0}]
 set mirror {}
 for {set row 0} {$row < 3} {incr row} {
-    for {set col -1} {$col <= 12} {incr col} {
-        if {$col < 0 || $col > 11 || ($row == 1 && $col == 5)} {
+    for {set col -1} {$col <= $ncol} {incr col} {
+        if {$col < 0 || $col >= $ncol || ($row == 1 && $col == $ncol / 2 - 1)} {
             set kind D
-        } elseif {$row == 1 && $col == 6} {
+        } elseif {$row == 1 && $col == $ncol / 2} {
             set kind C
         } elseif {($row + $col) % 2 == 0} {
             set kind A
         } else {
             set kind B
         }
-        set dev [device mt${row}_[expr {$col + 1}] mirror \
-            [expr {($col - 5.5) * $unit}] [expr {$yT - $row * $rowh}]]
+        set dev [device mt${row}_[expr {$col + 1}] [expr {$kind eq "C" ? "diode" : "mirror"}] \
+            [expr {($col - $mid) * $unit}] [expr {$yT - $row * $rowh}]]
         lappend mirror [list $kind $row $dev]
     }
 }
 
-set halfrow [expr {7 * $unit}]
+set halfrow [expr {($mid + 1.5) * $unit}]
 set halfvar [expr {2 * [span varactor]}]
 set rise1 [expr {max($halfrow, $halfvar) + 1.2}]
 set rise2 [expr {$rise1 + $pitch}]
 set rise3 [expr {$rise2 + $pitch}]
 
+# The tail drains sit at the source nodes, behind the enable switches, so
+# every femtofarad on TLP or TLN is fixed capacitance beside the varactor.
+# Each row carries TLP and TLN on Metal3 straps 1 um apart with the VSS
+# strap between them as a shield, and the two straps end at the mirror:
+# TLP rises on Metal4 over the left dummy column, TLN over the right one.
+# The straps swap sides from row to row, so that each drain has the NBIAS
+# band above it in some rows and not in others. Only VSS and NBIAS run on
+# to the risers at the core's edge.
+
+set tailx [expr {($mid + 1) * $unit}]
+set first [expr {-$mid * $unit - 2 * ([dict get $size mirror l] + 0.38) - 0.3}]
+set tailtop [expr {[dict get $plan enable] - 0.5}]
 for {set row 0} {$row < 3} {incr row} {
     set y [expr {$yT - $row * $rowh}]
-    hline metal3 [expr {-$rise3 - 0.3}] [expr {$rise3 + 0.3}] [expr {$y + 0.41}] 0.2
+    set dp [expr {$row % 2 == 0 ? 0.5 : -0.5}]
+    hline metal3 [expr {-$tailx - 0.3}] [expr {-$first}] [expr {$y + $dp}] 0.2
+    hline metal3 $first [expr {$tailx + 0.3}] [expr {$y - $dp}] 0.2
     hline metal3 [expr {-$rise3 - 0.3}] [expr {$rise3 + 0.3}] $y 0.2
-    hline metal3 [expr {-$rise3 - 0.3}] [expr {$rise3 + 0.3}] [expr {$y - 0.41}] 0.2
     hline metal3 [expr {-$rise2 - 0.3}] [expr {$rise2 + 0.3}] [expr {$y + 1.22}] 0.2
-    via3 [expr {-$rise1}] [expr {$y + 0.41}] 0.2
-    via3 $rise1 $y 0.2
-    via3 [expr {-$rise3}] [expr {$y - 0.41}] 0.2
-    via3 $rise3 [expr {$y - 0.41}] 0.2
+    via3 [expr {-$tailx}] [expr {$y + $dp}] 0.2
+    via3 $tailx [expr {$y - $dp}] 0.2
+    via3 [expr {-$rise3}] $y 0.2
+    via3 $rise3 $y 0.2
     via3 [expr {-$rise2}] [expr {$y + 1.22}] 0.2
     via3 $rise2 [expr {$y + 1.22}] 0.2
 }
 
 foreach entry $mirror {
     lassign $entry kind row dev
-    set y [dict get $dev cy]
+    set dp [expr {$row % 2 == 0 ? 0.5 : -0.5}]
     switch $kind {
         A {
-            vias $dev drain 0.41 0.2
-            vias $dev source -0.41 0.2
+            vias $dev drain $dp 0.2
+            vias $dev source 0 0.2
             gatevia $dev 1
         }
         B {
-            vias $dev drain 0 0.2
-            vias $dev source -0.41 0.2
+            vias $dev drain [expr {-$dp}] 0.2
+            vias $dev source 0 0.2
             gatevia $dev 1
         }
         C {
             bridge $dev drain
-            vias $dev source -0.41 0.2
+            vias $dev source 0 0.2
             gatevia $dev 1
         }
         D {
             bridge $dev all
-            vias $dev all -0.41 0.2
+            vias $dev all 0 0.2
         }
     }
 }
 
 # ------------------------------------------------------------------ varactors, ABBA in two rows
 # Each of the four columns holds two devices of one varactor, so MV1 (gate
-# VGP, band on the top strap) and MV2 (gate VGN, bottom strap) share a centre.
+# VGP) and MV2 (gate VGN) share a centre. In the upper row the VGP band runs
+# on the top gate strap and the VGN band on the bottom one; the lower row
+# swaps them, so that the two VGN bands face each other between the rows
+# and no VGP band runs beside a VGN band.
 
 set varw [span varactor]
 set varh [rowheight varactor]
 set varactor {}
+set gap [expr {[dict get $size varactor w] / 2.0 + 0.22}]
 for {set row 0} {$row < 2} {incr row} {
     set y [expr {$yV - $row * $varh}]
     set x [expr {-2 * $varw}]
     foreach kind {A B B A} {
         set dev [device mv${row}_[llength $varactor] varactor [expr {$x + $varw / 2.0}] $y]
         set x [expr {$x + $varw}]
-        lappend varactor [list $kind $dev]
+        lappend varactor [list $kind $row $dev]
     }
+    set vgp [expr {$row == 0 ? $y + $gap : $y - $gap}]
+    set vgn [expr {$row == 0 ? $y - $gap : $y + $gap}]
     hline metal3 [expr {-$rise3 - 0.3}] [expr {$rise3 + 0.3}] $y 1.2
-    hline metal3 [expr {-$rise1 - 0.3}] [expr {$rise1 + 0.3}] [expr {$y + [dict get $size varactor w] / 2.0 + 0.22}] 0.2
-    hline metal3 [expr {-$rise2 - 0.3}] [expr {$rise2 + 0.3}] [expr {$y - [dict get $size varactor w] / 2.0 - 0.22}] 0.2
+    hline metal3 [expr {-$rise1 - 0.3}] [expr {$rise1 + 0.3}] $vgp 0.2
+    hline metal3 [expr {-$rise2 - 0.3}] [expr {$rise2 + 0.3}] $vgn 0.2
     via3 [expr {-$rise3}] $y 1.2
     via3 $rise3 $y 1.2
-    via3 [expr {-$rise1}] [expr {$y + [dict get $size varactor w] / 2.0 + 0.22}] 0.2
-    via3 $rise1 [expr {$y + [dict get $size varactor w] / 2.0 + 0.22}] 0.2
-    via3 [expr {-$rise2}] [expr {$y - [dict get $size varactor w] / 2.0 - 0.22}] 0.2
-    via3 $rise2 [expr {$y - [dict get $size varactor w] / 2.0 - 0.22}] 0.2
+    via3 [expr {-$rise1}] $vgp 0.2
+    via3 $rise1 $vgp 0.2
+    via3 [expr {-$rise2}] $vgn 0.2
+    via3 $rise2 $vgn 0.2
 }
 foreach entry $varactor {
-    lassign $entry kind dev
+    lassign $entry kind row dev
     vias $dev all 0 1.2
-    gatevia $dev [expr {$kind eq "A" ? 1 : -1}]
+    gatevia $dev [expr {($kind eq "A") == ($row == 0) ? 1 : -1}]
 }
 
 # ------------------------------------------------------------------ risers
@@ -407,13 +451,12 @@ foreach entry $varactor {
 set mirrorlow [expr {$yT - 2 * $rowh - 0.8}]
 set varlow    [expr {$yV - $varh - 1.6}]
 set varhigh   [expr {$yV + 1.6}]
-set ystrap    [expr {$yE - 0.5}]
-hline metal3 [expr {-$rise1 - 0.3}] [column $me1 0] $ystrap
-hline metal3 [column $me2 [dict get $me2 nf]] [expr {$rise1 + 0.3}] $ystrap
-vline metal4 [expr {-$rise1}] $mirrorlow [expr {$ystrap + 0.5}]
-vline metal4 $rise1 $mirrorlow [expr {$ystrap + 0.5}]
-via3 [expr {-$rise1}] $ystrap 0.6
-via3 $rise1 $ystrap 0.6
+hline metal3 [expr {-$tailx - 0.3}] [column $me1 0] $tailtop
+hline metal3 [column $me2 [dict get $me2 nf]] [expr {$tailx + 0.3}] $tailtop
+vline metal4 [expr {-$tailx}] $mirrorlow [expr {$tailtop + 0.5}]
+vline metal4 $tailx $mirrorlow [expr {$tailtop + 0.5}]
+via3 [expr {-$tailx}] $tailtop 0.6
+via3 $tailx $tailtop 0.6
 foreach side {-1 1} {
     vline metal4 [expr {$side * $rise2}] $mirrorlow [expr {$yT + 1.6}]
     vline metal4 [expr {$side * $rise1}] $varlow $varhigh
@@ -438,8 +481,8 @@ foreach entry [list [lindex $pair 0] [lindex $pair end]] {
 
 hline metal3 [expr {$pairx1 + $dummy}] [expr {$pairx2 - $dummy}] [dict get $plan tp] $track
 hline metal3 [expr {$pairx1 + $dummy}] [expr {$pairx2 - $dummy}] [dict get $plan tn] $track
-hline metal3 [expr {-$ecx - 12.5}] [expr {$pairx2 - $dummy}] [dict get $plan sp] $track
-hline metal3 [expr {$pairx1 + $dummy}] [expr {$ecx + 12.5}] [dict get $plan sn] $track
+hline metal3 [expr {-$ecx - $reach - 0.5}] [expr {$pairx2 - $dummy}] [dict get $plan sp] $track
+hline metal3 [expr {$pairx1 + $dummy}] [expr {$ecx + $reach + 0.5}] [dict get $plan sn] $track
 
 # ------------------------------------------------------------------ strip switches
 # Switch k joins SkP (drain) and SkN (source); Metal4 lines carry both up
@@ -454,15 +497,15 @@ for {set k 1} {$k <= 7} {incr k} {
     set y [expr {[dict get $plan stripy] - ($k - 1) * $striph}]
     set dev [device ms$k strip $sx $y]
     lappend strips $dev
-    strap $dev drain 0.5 0.6
-    strap $dev source -0.5 0.6
-    gateband $dev 1 [expr {[column $dev 0] - 0.1}] [expr {$sx + $stripw / 2.0 + 1.5}]
+    strap $dev drain 0.45 0.3
+    strap $dev source -0.45 0.3
+    gatetap $dev 1 [expr {[column $dev [dict get $dev nf]] - 1.0}] [expr {$sx + $stripw / 2.0 + 1.5}]
     set p [expr {$sx - 3.25 + 0.5 * ($k - 1)}]
     set n [expr {$sx + 0.25 + 0.5 * ($k - 1)}]
     vline metal4 $p [expr {$y + 0.2}] $top 0.25
-    vline metal4 $n [expr {$y - 0.8}] $top 0.25
-    rect via3 [expr {$p - 0.125}] [expr {$y + 0.2}] [expr {$p + 0.125}] [expr {$y + 0.8}]
-    rect via3 [expr {$n - 0.125}] [expr {$y - 0.8}] [expr {$n + 0.125}] [expr {$y - 0.2}]
+    vline metal4 $n [expr {$y - 0.7}] $top 0.25
+    rect via3 [expr {$p - 0.125}] [expr {$y + 0.3}] [expr {$p + 0.125}] [expr {$y + 0.6}]
+    rect via3 [expr {$n - 0.125}] [expr {$y - 0.6}] [expr {$n + 0.125}] [expr {$y - 0.3}]
 }
 
 # ------------------------------------------------------------------ ports
@@ -473,8 +516,8 @@ tag VDD metal1 -1.0 [expr {$ring - 0.085}] 1.0 [expr {$ring + 0.085}] 1
 tag VSS metal4 [expr {-$rise3 - 0.3}] [expr {$varlow - 2.0}] [expr {-$rise3 + 0.3}] [expr {$varlow - 1.4}] 2
 tag TP metal3 [expr {$pairx1 + $dummy}] [expr {[dict get $plan tp] - 0.3}] [expr {$pairx1 + $dummy + 0.6}] [expr {[dict get $plan tp] + 0.3}] 3
 tag TN metal3 [expr {$pairx2 - $dummy - 0.6}] [expr {[dict get $plan tn] - 0.3}] [expr {$pairx2 - $dummy}] [expr {[dict get $plan tn] + 0.3}] 4
-tag SP metal3 [expr {-$ecx - 12.5}] [expr {[dict get $plan sp] - 0.3}] [expr {-$ecx - 11.9}] [expr {[dict get $plan sp] + 0.3}] 5
-tag SN metal3 [expr {$ecx + 11.9}] [expr {[dict get $plan sn] - 0.3}] [expr {$ecx + 12.5}] [expr {[dict get $plan sn] + 0.3}] 6
+tag SP metal3 [expr {-$ecx - $reach - 0.5}] [expr {[dict get $plan sp] - 0.3}] [expr {-$ecx - $reach + 0.1}] [expr {[dict get $plan sp] + 0.3}] 5
+tag SN metal3 [expr {$ecx + $reach - 0.1}] [expr {[dict get $plan sn] - 0.3}] [expr {$ecx + $reach + 0.5}] [expr {[dict get $plan sn] + 0.3}] 6
 tag VGP metal4 [expr {-$rise1 - 0.3}] [expr {$varlow}] [expr {-$rise1 + 0.3}] [expr {$varlow + 0.6}] 7
 tag VGN metal4 [expr {$rise2 - 0.3}] [expr {$varlow}] [expr {$rise2 + 0.3}] [expr {$varlow + 0.6}] 8
 set a1 [lindex $pair 1 1]
@@ -499,8 +542,8 @@ for {set k 1} {$k <= 7} {incr k} {
 }
 
 # tail drains, named for probes
-tag TLP metal4 [expr {-$rise1 - 0.3}] $mirrorlow [expr {-$rise1 + 0.3}] [expr {$mirrorlow + 0.6}]
-tag TLN metal4 [expr {$rise1 - 0.3}] $mirrorlow [expr {$rise1 + 0.3}] [expr {$mirrorlow + 0.6}]
+tag TLP metal4 [expr {-$tailx - 0.3}] $mirrorlow [expr {-$tailx + 0.3}] [expr {$mirrorlow + 0.6}]
+tag TLN metal4 [expr {$tailx - 0.3}] $mirrorlow [expr {$tailx + 0.3}] [expr {$mirrorlow + 0.6}]
 
 # ------------------------------------------------------------------ isolbox marker
 # Magic writes no recognition layer for its deep nwell, and the kit's KLayout

@@ -50,21 +50,15 @@ proc crossings::toml_value {text} {
 # Split on top-level commas, outside quotes and brackets.
 proc crossings::split_items {text} {
     set items {}
-    set depth 0
-    set quoted 0
+    set state {0 0}
     set current ""
     foreach char [split $text ""] {
-        if {$char eq "\""} {
-            set quoted [expr {!$quoted}]
-        } elseif {!$quoted && ($char eq "\[" || $char eq "\{")} {
-            incr depth
-        } elseif {!$quoted && ($char eq "\]" || $char eq "\}")} {
-            incr depth -1
-        } elseif {!$quoted && $depth == 0 && $char eq ","} {
+        if {$state eq {0 0} && $char eq ","} {
             if {[string trim $current] ne ""} { lappend items $current }
             set current ""
             continue
         }
+        step $char state
         append current $char
     }
     if {[string trim $current] ne ""} { lappend items $current }
@@ -111,18 +105,25 @@ proc crossings::toml_tables {text name} {
 }
 
 proc crossings::bracket_depth {text} {
-    set depth 0
-    set quoted 0
-    foreach char [split $text ""] {
-        if {$char eq "\""} {
-            set quoted [expr {!$quoted}]
-        } elseif {!$quoted && ($char eq "\[" || $char eq "\{")} {
-            incr depth
-        } elseif {!$quoted && ($char eq "\]" || $char eq "\}")} {
-            incr depth -1
-        }
+    set state {0 0}
+    foreach char [split $text ""] { step $char state }
+    return [lindex $state 1]
+}
+
+# One character of a TOML value: the state is {quoted depth}, where quoted
+# is 1 inside a string and depth counts the open brackets and braces
+# outside strings.
+proc crossings::step {char var} {
+    upvar 1 $var state
+    lassign $state quoted depth
+    if {$char eq "\""} {
+        set quoted [expr {!$quoted}]
+    } elseif {!$quoted && ($char eq "\[" || $char eq "\{")} {
+        incr depth
+    } elseif {!$quoted && ($char eq "\]" || $char eq "\}")} {
+        incr depth -1
     }
-    return $depth
+    set state [list $quoted $depth]
 }
 
 proc crossings::read_file {path} {

@@ -2,7 +2,7 @@
 * tank_line.spice  lumped differential line with seven strip groups
 * ------------------------------------------------------------------------------
 *
-* The line is two TopMetal1 conductors, 63 um wide at 20 um spacing and
+* The line is two TopMetal1 conductors, 80 um wide at 6.55 um spacing and
 * 994 um long, shorted to VDD at the far end. Strips 1 um wide at 1 um
 * spacing cross under each conductor on Metal1 to Metal4, odd layers shifted
 * by 1 um. Strip columns are dealt to the seven groups in turn (71 columns
@@ -19,30 +19,34 @@
 *   Metal2 to silicon       adds TMET1 + TILD1           2.00 um   18.2 aF/um2
 *
 * Metal4 strips take half of the conductor area and Metal3 strips the other
-* half, so a group half couples 15.9 aF/um2 over 8946 um2, or 142 fF. The
+* half, so a group half couples 15.9 aF/um2 over 11360 um2, or 181 fF. The
 * line voltage rises linearly from the tap, so the coupling referred to the
-* terminals is one third of that, 47.4 fF. Metal1 and Metal2 face the
-* silicon with 26.5 aF/um2 (237 fF), but the substrate relaxes near 3 GHz
+* terminals is one third of that, 60.2 fF. Metal1 and Metal2 face the
+* silicon with 26.5 aF/um2 (301 fF), but the substrate relaxes near 3 GHz
 * and acts as a dielectric at 12 GHz. Its capacitance to the tie ring beside
 * the line, about 0.1 fF per um of line shared by seven groups (14.2 fF),
-* is in series, which leaves 13.4 fF to VSS.
+* is in series, which leaves 13.6 fF to VSS.
 *
 * Inductance of coplanar strips, mu0 K(k) / K(k') with k = s / (s + 2w) =
-* 0.137, is 0.586 nH/mm, or 0.582 nH differential. The series loss sets
-* Q = 12 at 12 GHz. Self and mutual capacitance of the conductors, about
-* 0.02 fF/um each, are referred to the terminals in the same way.
+* 0.0393, is 0.427 nH/mm, or 0.425 nH differential. The series loss sets
+* Q = 12 at 12 GHz. The self capacitance of the conductors is about
+* 0.02 fF/um, and their mutual capacitance, which goes as 1 / L' at the
+* same dielectric, 0.0275 fF/um. Both are referred to the terminals in the
+* same way.
 *
-* The conductors are wider than the first plan's 48 um so that each strip
-* group couples more, because the band step and the tuning range grow as
-* the square of that coupling while the switch capacitance stays put.
+* The conductors are 80 um wide so that each strip group couples more,
+* because the band step grows as the square of that coupling while the
+* switch capacitance stays put. The 6.55 um gap sets the inductance that
+* centres the bands on the drawn core, whose wiring adds fixed capacitance
+* at the tank and source nodes.
 
 .subckt tank_line TP TN VDD VSS
 + S1P S2P S3P S4P S5P S6P S7P S1N S2N S3N S4N S5N S6N S7N
 + params: inoise=-1 nstep=2p
 
 * ------------------------------------------------------------------ line
-.param lhalf = 0.2911n
-.param rhalf = 1.829
+.param lhalf = 0.2123n
+.param rhalf = 1.334
 
 L1      TP      LP      {lhalf}
 R1      LP      VDD     {rhalf}
@@ -65,40 +69,40 @@ Inoise  TP      TN      dc 0 ac {density} trrandom(2 {nstep} 0 {density / sqrt(2
 
 Xself1  TP      VSS     cparasitic  c=6.6f
 Xself2  TN      VSS     cparasitic  c=6.6f
-Xmutual TP      TN      cparasitic  c=6.6f
+Xmutual TP      TN      cparasitic  c=9.1f
 
 * ------------------------------------------------------------------ strips, P half
-Xc1p    TP      S1P     cparasitic  c=47.4f
-Xc2p    TP      S2P     cparasitic  c=47.4f
-Xc3p    TP      S3P     cparasitic  c=47.4f
-Xc4p    TP      S4P     cparasitic  c=47.4f
-Xc5p    TP      S5P     cparasitic  c=47.4f
-Xc6p    TP      S6P     cparasitic  c=47.4f
-Xc7p    TP      S7P     cparasitic  c=47.4f
+Xc1p    TP      S1P     cparasitic  c=60.2f
+Xc2p    TP      S2P     cparasitic  c=60.2f
+Xc3p    TP      S3P     cparasitic  c=60.2f
+Xc4p    TP      S4P     cparasitic  c=60.2f
+Xc5p    TP      S5P     cparasitic  c=60.2f
+Xc6p    TP      S6P     cparasitic  c=60.2f
+Xc7p    TP      S7P     cparasitic  c=60.2f
 
-Xs1p    S1P     VSS     cparasitic  c=13.4f
-Xs2p    S2P     VSS     cparasitic  c=13.4f
-Xs3p    S3P     VSS     cparasitic  c=13.4f
-Xs4p    S4P     VSS     cparasitic  c=13.4f
-Xs5p    S5P     VSS     cparasitic  c=13.4f
-Xs6p    S6P     VSS     cparasitic  c=13.4f
-Xs7p    S7P     VSS     cparasitic  c=13.4f
+Xs1p    S1P     VSS     cparasitic  c=13.6f
+Xs2p    S2P     VSS     cparasitic  c=13.6f
+Xs3p    S3P     VSS     cparasitic  c=13.6f
+Xs4p    S4P     VSS     cparasitic  c=13.6f
+Xs5p    S5P     VSS     cparasitic  c=13.6f
+Xs6p    S6P     VSS     cparasitic  c=13.6f
+Xs7p    S7P     VSS     cparasitic  c=13.6f
 
 * ------------------------------------------------------------------ strips, N half
-Xc1n    TN      S1N     cparasitic  c=47.4f
-Xc2n    TN      S2N     cparasitic  c=47.4f
-Xc3n    TN      S3N     cparasitic  c=47.4f
-Xc4n    TN      S4N     cparasitic  c=47.4f
-Xc5n    TN      S5N     cparasitic  c=47.4f
-Xc6n    TN      S6N     cparasitic  c=47.4f
-Xc7n    TN      S7N     cparasitic  c=47.4f
+Xc1n    TN      S1N     cparasitic  c=60.2f
+Xc2n    TN      S2N     cparasitic  c=60.2f
+Xc3n    TN      S3N     cparasitic  c=60.2f
+Xc4n    TN      S4N     cparasitic  c=60.2f
+Xc5n    TN      S5N     cparasitic  c=60.2f
+Xc6n    TN      S6N     cparasitic  c=60.2f
+Xc7n    TN      S7N     cparasitic  c=60.2f
 
-Xs1n    S1N     VSS     cparasitic  c=13.4f
-Xs2n    S2N     VSS     cparasitic  c=13.4f
-Xs3n    S3N     VSS     cparasitic  c=13.4f
-Xs4n    S4N     VSS     cparasitic  c=13.4f
-Xs5n    S5N     VSS     cparasitic  c=13.4f
-Xs6n    S6N     VSS     cparasitic  c=13.4f
-Xs7n    S7N     VSS     cparasitic  c=13.4f
+Xs1n    S1N     VSS     cparasitic  c=13.6f
+Xs2n    S2N     VSS     cparasitic  c=13.6f
+Xs3n    S3N     VSS     cparasitic  c=13.6f
+Xs4n    S4N     VSS     cparasitic  c=13.6f
+Xs5n    S5N     VSS     cparasitic  c=13.6f
+Xs6n    S6N     VSS     cparasitic  c=13.6f
+Xs7n    S7N     VSS     cparasitic  c=13.6f
 
 .ends tank_line

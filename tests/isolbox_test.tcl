@@ -6,22 +6,7 @@ set here  [file dirname [file normalize [info script]]]
 set cases [file join $here cases isolbox]
 source [file join $here .. scripts isolbox.tcl]
 
-set passed 0
-set failed 0
-
-proc check {name script expected} {
-    global passed failed
-    if {[catch {uplevel 1 $script} result]} {
-        set result "error: $result"
-    }
-    if {[string match $expected $result]} {
-        incr passed
-        puts "pass $name"
-    } else {
-        incr failed
-        puts "FAIL $name: got '$result', expected '$expected'"
-    }
-}
+source [file join $here check.tcl]
 
 proc judge {deck} {
     global cases

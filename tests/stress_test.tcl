@@ -56,22 +56,7 @@ write_case garbled.raw [string map {1.700000000000000e+00 1.7O0000000000000e+00}
 # one point more announced than written
 write_case short.raw [string map {"No. Points: 3" "No. Points: 4"} $device_text]
 
-set passed 0
-set failed 0
-
-proc check {name script expected} {
-    global passed failed
-    if {[catch {uplevel 1 $script} result]} {
-        set result "error: $result"
-    }
-    if {[string match $expected $result]} {
-        incr passed
-        puts "pass $name"
-    } else {
-        incr failed
-        puts "FAIL $name: got '$result', expected '$expected'"
-    }
-}
+source [file join $here check.tcl]
 
 proc measure {deck raw} {
     global cases scratch

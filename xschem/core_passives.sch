@@ -33,11 +33,11 @@ C {devices/iopin.sym} -600 230 0 0 {name=p22 lab=S5N}
 C {devices/iopin.sym} -600 260 0 0 {name=p23 lab=S6N}
 C {devices/iopin.sym} -600 290 0 0 {name=p24 lab=S7N}
 T {Colpitts feedback and varactor coupling} -200 -560 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} -100 -450 0 0 {name=C1A model=cap_cmim w=12.5u l=12.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 -450 0 0 {name=C1A model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -100 -480 0 1 {name=l1 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} -100 -420 0 1 {name=l2 sig_type=std_logic lab=SP}
-T {C1 of M1, 0.24 pF, larger gives the varactor more pull and less loop gain} -70 -455 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -450 0 0 {name=C1B model=cap_cmim w=12.5u l=12.5u m=1 spiceprefix=X}
+T {C1 of M1, 0.255 pF, larger gives the varactor more pull and slows start-up} -70 -455 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -450 0 0 {name=C1B model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -480 0 1 {name=l3 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} 300 -420 0 1 {name=l4 sig_type=std_logic lab=SN}
 T {C1 of M2} 330 -455 0 0 0.2 0.2 {}

@@ -41,19 +41,19 @@ C {devices/iopin.sym} -600 470 0 0 {name=p30 lab=S5N}
 C {devices/iopin.sym} -600 500 0 0 {name=p31 lab=S6N}
 C {devices/iopin.sym} -600 530 0 0 {name=p32 lab=S7N}
 T {cross-coupled pair in its isolated p-well} -200 -560 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -450 0 0 {name=M1 l=0.13u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -450 0 0 {name=M1 l=0.13u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -80 -480 0 1 {name=l1 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} -120 -450 0 0 {name=l2 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} -80 -420 0 1 {name=l3 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} -80 -450 0 1 {name=l4 sig_type=std_logic lab=PW}
-T {2 x 16 fingers ABBA, 1.5 mA at 0.16 V overdrive} -55 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -450 0 0 {name=M2 l=0.13u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 x 24 fingers ABBA, width for start-up gm at slow_hot} -55 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -450 0 0 {name=M2 l=0.13u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -480 0 1 {name=l5 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} 380 -450 0 0 {name=l6 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} 420 -420 0 1 {name=l7 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 420 -450 0 1 {name=l8 sig_type=std_logic lab=PW}
-T {2 x 16 fingers ABBA, matches M1} 445 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 900 -450 0 0 {name=D1 model=isolbox l=44.66u w=7.96u spiceprefix=X}
+T {2 x 24 fingers ABBA, matches M1} 445 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 900 -450 0 0 {name=D1 model=isolbox l=60.98u w=7.96u spiceprefix=X}
 C {devices/lab_pin.sym} 900 -510 0 1 {name=l9 sig_type=std_logic lab=PW}
 C {devices/lab_pin.sym} 900 -450 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 900 -390 0 1 {name=l11 sig_type=std_logic lab=VSS}
@@ -78,25 +78,25 @@ C {devices/lab_pin.sym} -120 50 0 0 {name=l21 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} -80 80 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -80 50 0 1 {name=l23 sig_type=std_logic lab=VSS}
 T {diode, 100 uA from IREF, stays biased with EN low} -55 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 50 0 0 {name=MT1 l=0.5u w=8u ng=4 m=17 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 50 0 0 {name=MT1 l=0.5u w=8u ng=4 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 20 0 1 {name=l24 sig_type=std_logic lab=TLP}
 C {devices/lab_pin.sym} 380 50 0 0 {name=l25 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 420 80 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 50 0 1 {name=l27 sig_type=std_logic lab=VSS}
-T {17:1 mirror, 1.7 mA tail, holds the weakest band near 0.32 V} 445 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 50 0 0 {name=MT2 l=0.5u w=8u ng=4 m=17 model=sg13_lv_nmos spiceprefix=X}
+T {20:1 mirror, 2.0 mA tail, more runs into the stress limit at ss, bcs, 1.32 V, -40 C} 445 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 50 0 0 {name=MT2 l=0.5u w=8u ng=4 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 20 0 1 {name=l28 sig_type=std_logic lab=TLN}
 C {devices/lab_pin.sym} 880 50 0 0 {name=l29 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 920 80 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 50 0 1 {name=l31 sig_type=std_logic lab=VSS}
-T {17:1 mirror, 1.7 mA tail} 945 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=ME1 l=0.13u w=160u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {20:1 mirror, 2.0 mA tail} 945 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=ME1 l=0.13u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 220 0 1 {name=l32 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} 380 250 0 0 {name=l33 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 420 280 0 1 {name=l34 sig_type=std_logic lab=TLP}
 C {devices/lab_pin.sym} 420 250 0 1 {name=l35 sig_type=std_logic lab=VSS}
-T {enable, 44 mV at slow_cold, wider cuts the varactor span} 445 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 250 0 0 {name=ME2 l=0.13u w=160u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {enable, its overlap and junctions load the source node beside the varactor} 445 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 250 0 0 {name=ME2 l=0.13u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 220 0 1 {name=l36 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 880 250 0 0 {name=l37 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 920 280 0 1 {name=l38 sig_type=std_logic lab=TLN}

@@ -22,7 +22,7 @@ and every bench simulates its extraction.
                   |
         +---------+---------+     strip groups 1..7, P and N halves
         |     tank_line     |================================+
-        |  0.64 nH, Q = 12  |                                |
+        |  0.42 nH, Q = 12  |                                |
         +--TP-----------TN--+                        +-------+--------+
            |             |                           | vco_core       |
            +------+------+-------------------------->| pair, varactors|<-- VTUNE (core_passives)
@@ -39,37 +39,46 @@ and every bench simulates its extraction.
 
 The table gives the worst figure of each row of the specification, and of
 the project's own rows, over the corners that the row covers. The figures
-come from one run of `make test` in the working tree on 2026-12-23, whose
-`signoff run signoff/vco12.toml` simulated the extracted core (Magic,
-flattened, with the isolbox added back) and the schematics of the other
-blocks at typical, slow_cold, slow_hot, fast_cold and fast_hot. The
-schematic column gives the same row from `signoff sim` runs of the
-schematic core on the same design. The Verilog-A model is not built yet.
+come from one run of `signoff run signoff/vco12.toml` in the working tree
+on 2026-12-23, which simulated the extracted core (Magic, flattened, with
+the isolbox added back) and the schematics of the other blocks at typical,
+slow_cold, slow_hot, fast_cold and fast_hot. The Verilog-A model is not
+built yet.
 
-| Row | Limit | Worst, extracted core | Corner | Schematic core |
-|---|---|---|---|---|
-| tuning_low, lowest frequency (ADCW 7) | at most 11.6 GHz | 10.628 GHz | fast_hot | 11.249 GHz |
-| tuning_high, highest frequency (ADCW 0) | at least 12.4 GHz | 11.369 GHz, missed | slow_hot | 12.769 GHz |
-| band_order, frequency rises as ADCW falls | 1 | 1 | every corner | 1 |
-| band_overlap, least adjacent overlap | at least 40 MHz | 4.4 MHz, missed | fast_hot | 81.4 MHz |
-| swing, least output swing into 40 fF | at least 300 mVpp | 549.6 mVpp | slow_hot | 527.5 mVpp |
-| startup, EN to 90% amplitude | at most 10 ns | 3.19 ns | slow_hot | 4.59 ns |
-| supply_current | at most 14 mA | 6.30 mA | typical | 6.27 mA |
-| selftest_running, mask | 255 | 255 | every corner | |
-| selftest_disabled, mask | 0 | 0 | every corner | |
-| selftest_mismatch, right decisions | 1 | 1 in 20 of 20 samples | typical | |
-| function_typical, frequency at ADCW 3, VTUNE 0.55 V | 11.6 to 12.4 GHz | 10.915 GHz, missed | typical | 11.794 GHz |
-| function_corners, swing at ADCW 3, VTUNE 0.55 V | at least 300 mVpp | 661.1 mVpp | slow_hot | 666.4 mVpp |
-| tail_headroom, at 1.08 V and -40 C | at least 0 mV | 148.4 mV | slow_cold | 98.3 mV |
-| device_stress, at 1.32 V | at most 1.5 V | 1.434 V | slow_cold | 1.450 V |
-| model_agreement | at most 1% | not built yet | | |
-| phase_noise | at most -95 dBc/Hz | not built yet | typical | |
-| phase_noise_stretch (stretch) | at most -100 dBc/Hz | not built yet | typical | |
-| logic_bench, logic_reset | 0 | not built yet | | |
-| flow_routing and the four slack rows | 0 violations, no negative slack | not built yet | | |
-| startup_noise (own row), noise source over .noise | at most 1 | 0.900 | fast_cold | |
-| selftest_dead_top (own row), mask stopped at code 7 | 127 | 127 | every corner | |
-| comparator_offset (own row), 3 sigma of 20 samples | at most 25 mV | 11.2 mV | typical | |
+| Row | Limit | Worst, extracted core | Corner |
+|---|---|---|---|
+| tuning_low, lowest frequency (ADCW 7) | at most 11.6 GHz | 11.347 GHz | fast_hot |
+| tuning_high, highest frequency (ADCW 0) | at least 12.4 GHz | 12.650 GHz | slow_cold |
+| band_order, frequency rises as ADCW falls | 1 | 1 | every corner |
+| band_overlap, least adjacent overlap | at least 40 MHz | 64.5 MHz | fast_hot |
+| swing, least output swing into 40 fF | at least 300 mVpp | 406.5 mVpp | slow_hot |
+| startup, EN to 90% amplitude | at most 10 ns | 7.31 ns | slow_hot |
+| supply_current | at most 14 mA | 6.87 mA | typical |
+| selftest_running, mask | 255 | 62, missed | slow_hot |
+| selftest_disabled, mask | 0 | 0 | every corner |
+| selftest_mismatch, right decisions | 1 | 1 in 20 of 20 samples | typical |
+| function_typical, frequency at ADCW 3, VTUNE 0.55 V | 11.6 to 12.4 GHz | 11.835 GHz | typical |
+| function_corners, swing at ADCW 3, VTUNE 0.55 V | at least 300 mVpp | 609.5 mVpp | slow_hot |
+| tail_headroom, at 1.08 V and -40 C | at least 0 mV | 107.8 mV | slow_cold |
+| device_stress, at 1.32 V | at most 1.5 V | 1.434 V | slow_cold |
+| model_agreement | at most 1% | not built yet | |
+| phase_noise | at most -95 dBc/Hz | not built yet | typical |
+| phase_noise_stretch (stretch) | at most -100 dBc/Hz | not built yet | typical |
+| logic_bench, logic_reset | 0 | not built yet | |
+| flow_routing and the four slack rows | 0 violations, no negative slack | not built yet | |
+| startup_noise (own row), noise source over .noise | at most 1 | 0.890 | fast_cold |
+| selftest_dead_top (own row), mask stopped at code 7 | 127 | 63, missed | slow_hot |
+| comparator_offset (own row), 3 sigma of 20 samples | at most 25 mV | 11.2 mV | typical |
+
+At the crossings of signoff/vco12_crossings.toml (run of the same day,
+extracted core) the lowest band reads 11.542 GHz at ss/bcs, 1.08 V, 125 C
+and the highest 12.453 GHz at ff/wcs, 1.08 V, 125 C, with a least overlap
+of 52.3 MHz there. The device stress reads 1.416 V at ss/bcs, 1.32 V,
+-40 C, and the self-test decided right in 20 of 20 mismatch samples at
+ff/wcs, 1.08 V, 125 C. The schematic core gives 11.576 GHz low and
+14.131 GHz high at typical (`signoff sim signoff/vco12.toml tune --corner
+typical --schematic`), so the drawn core lowers the top of the range by
+about 1.4 GHz.
 
 The configuration signoff/vco12_crossings.toml holds the tuning, swing,
 stress and self-test rows at the crossings where the first band plan
@@ -111,6 +120,17 @@ doc/vco_core_layout.png, and `make isolbox` checks the isolbox of the
 drawn core, which the sign-off tool's LVS cannot match.
 
 CI runs `.ci/run`, which installs its packages and calls `make test`.
+
+The last clean-clone run of `.ci/run` on record, of the earlier drawn
+core, took 25 min 53 s wall and 172.6 CPU-minutes on 8 cores. In the
+working-tree runs of the
+same day, `signoff run signoff/vco12.toml` took 166 CPU-minutes and
+`signoff run signoff/vco12_crossings.toml` 40, which is over the budget
+of 150 CPU-minutes for the whole of CI. The shares of the vco12 benches in
+the simulation time of that run were: tune 33%, selftest 25%, startup
+13%, detect 9%, main 6%, stress 6%, comparator 5%, and idd, tail and
+tanknoise 3% together.
+
 
 `make crossings` runs the shortest bench of each block once at the crossed
 corners of `crossings/crossings.toml` (slow MOS with best-case passives and
