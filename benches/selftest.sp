@@ -38,8 +38,7 @@ vtest_s  test_src  0 pwl(0 0 7n 0 7.05n {vdd} 249n {vdd} 249.05n 0 256n 0
 * EN rises 4 ns before each code of the running and stopped passes begins,
 * 14 ns before its decision, and falls 2 ns after it, so the core starts
 * afresh for every code and does not run while no decision needs it. The
-* 14 ns cover the slowest start (7.2 ns to 90% at slow_hot) and the
-* detector's settling. With a hold time constant of 1.7 to
+* slowest start takes 7.3 ns to 90% (slow_hot). With a hold time constant of 1.7 to
 * 2.6 ns the detector has cleared 18 ns after EN falls, at the next
 * decision, so a code that does not start still reads 0. In the stopped pass
 * EN stays high through code 6 and falls as code 7 begins (652 ns), 10 ns

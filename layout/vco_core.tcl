@@ -306,12 +306,9 @@ foreach dev [list $me1 $me2] {
 # EN is a static level: the generator's gate straps carry it along each
 # device, and a short Metal3 band joins the two at their inner ends, where
 # the port sits. A band along the whole strap would add 6 fF from EN to SP.
-set gy [gatey $me1 1]
-hline metal3 [expr {[column $me1 [dict get $me1 nf]] - 2.0}] [expr {[column $me2 0] + 2.0}] $gy 0.2
-rect via2 [expr {[column $me1 [dict get $me1 nf]] - 1.9}] [expr {$gy - 0.1}] \
-    [expr {[column $me1 [dict get $me1 nf]] - 0.1}] [expr {$gy + 0.1}]
-rect via2 [expr {[column $me2 0] + 0.1}] [expr {$gy - 0.1}] \
-    [expr {[column $me2 0] + 1.9}] [expr {$gy + 0.1}]
+set join [list [expr {[column $me1 [dict get $me1 nf]] - 2.0}] [expr {[column $me2 0] + 2.0}]]
+gatetap $me1 1 {*}$join
+gatetap $me2 1 {*}$join
 
 # four drain stubs each, clear of the pair's source stubs
 set reach [expr {0.4 * $enw}]
