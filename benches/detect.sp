@@ -27,26 +27,27 @@
 set num_threads=1
 save v(xdut.det) v(xdut.ref) v(cmp)
 
-* read times
+* read times, late once CLK has fallen and the latch alone holds CMP
 let before = decide - 0.1n
 let after  = decide + 3n
-let late   = decide + 9.9n
-let stop   = decide + 10n
+let late   = decide + 5.5n
+let stop   = decide + 5.6n
 let window = decide - 0.5n
 let high   = 0.8 * supply
 let low    = 0.2 * supply
 
 * ------------------------------------------------------------------ running
 * The tank noise source is switched off, because its 2 ps steps cut
-* every time step short and the oscillator starts from .ic anyway. Steps
-* of 1 ps or less keep the integration from damping the tank (2 ps reads
-* the margin 3 mV low).
+* every time step short and the oscillator starts from .ic anyway. Gear
+* steps damp the tank (2 ps read the margin 3 mV low), and trapezoidal
+* steps of 2 ps read it within 0.2 mV of trapezoidal steps of 1 ps.
 alter @i.xdut.xtank.inoise[trrandom] = [ 2 1n 0 0 0 ]
+option method=trap
 let run_m = 1e30
 let run_b = 1e30
 let run_e = 1e30
 let run_l = 1e30
-tran 1p $&stop
+tran 2p $&stop
 let margin = v(xdut.det) - v(xdut.ref)
 meas tran run_m avg margin from=$&window to=$&decide
 meas tran run_b find v(cmp) at=$&before

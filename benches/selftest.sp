@@ -36,28 +36,28 @@ vtest_s  test_src  0 pwl(0 0 7n 0 7.05n {vdd} 249n {vdd} 249.05n 0 256n 0
 +                        256.05n {vdd} 499n {vdd} 499.05n 0 506n 0 506.05n {vdd})
 
 * EN rises 4 ns before each code of the running and stopped passes begins,
-* 14 ns before its decision, and falls 2 ns after it, so the core starts
-* afresh for every code and does not run while no decision needs it. The
-* slowest start takes 7.3 ns to 90% (slow_hot). With a hold time constant of 1.7 to
-* 2.6 ns the detector has cleared 18 ns after EN falls, at the next
-* decision, so a code that does not start still reads 0. In the stopped pass
-* EN stays high through code 6 and falls as code 7 begins (652 ns), 10 ns
-* before its decision.
+* 14 ns before its decision, and falls 1 ns after it, once the latch holds
+* the result, so the core starts afresh for every code and does not run
+* while no decision needs it. The slowest start takes 7.3 ns to 90%
+* (slow_hot). With a hold time constant of 1.7 to 2.6 ns the detector has
+* cleared 19 ns after EN falls, at the next decision, so a code that does
+* not start still reads 0. In the stopped pass EN stays high through code 6
+* and falls as code 7 begins (652 ns), 10 ns before its decision.
 ven_s    en_src    0 pwl(0 0
-+    8n 0   8.05n {vdd}  24n {vdd}  24.05n 0
-+   28n 0  28.05n {vdd}  44n {vdd}  44.05n 0
-+   48n 0  48.05n {vdd}  64n {vdd}  64.05n 0
-+   68n 0  68.05n {vdd}  84n {vdd}  84.05n 0
-+   88n 0  88.05n {vdd} 104n {vdd} 104.05n 0
-+  108n 0 108.05n {vdd} 124n {vdd} 124.05n 0
-+  128n 0 128.05n {vdd} 144n {vdd} 144.05n 0
-+  148n 0 148.05n {vdd} 164n {vdd} 164.05n 0
-+  508n 0 508.05n {vdd} 524n {vdd} 524.05n 0
-+  528n 0 528.05n {vdd} 544n {vdd} 544.05n 0
-+  548n 0 548.05n {vdd} 564n {vdd} 564.05n 0
-+  568n 0 568.05n {vdd} 584n {vdd} 584.05n 0
-+  588n 0 588.05n {vdd} 604n {vdd} 604.05n 0
-+  608n 0 608.05n {vdd} 624n {vdd} 624.05n 0
++    8n 0   8.05n {vdd}  23n {vdd}  23.05n 0
++   28n 0  28.05n {vdd}  43n {vdd}  43.05n 0
++   48n 0  48.05n {vdd}  63n {vdd}  63.05n 0
++   68n 0  68.05n {vdd}  83n {vdd}  83.05n 0
++   88n 0  88.05n {vdd} 103n {vdd} 103.05n 0
++  108n 0 108.05n {vdd} 123n {vdd} 123.05n 0
++  128n 0 128.05n {vdd} 143n {vdd} 143.05n 0
++  148n 0 148.05n {vdd} 163n {vdd} 163.05n 0
++  508n 0 508.05n {vdd} 523n {vdd} 523.05n 0
++  528n 0 528.05n {vdd} 543n {vdd} 543.05n 0
++  548n 0 548.05n {vdd} 563n {vdd} 563.05n 0
++  568n 0 568.05n {vdd} 583n {vdd} 583.05n 0
++  588n 0 588.05n {vdd} 603n {vdd} 603.05n 0
++  608n 0 608.05n {vdd} 623n {vdd} 623.05n 0
 +  628n 0 628.05n {vdd} 652n {vdd} 652.05n 0)
 vadcw0_s adcw0_src 0 {vdd}
 vadcw1_s adcw1_src 0 {vdd}
@@ -106,8 +106,12 @@ let burst[2 * samples + 2] = 20n
 let burst[2 * samples + 3] = 0
 alter @vburst[pwl] = [ $&burst ]
 
-* looser reltol, since the mask needs the detector to 10 mV, not the phase
-option reltol=1e-3
+* The mask needs the detector to 10 mV, not the phase, so reltol is looser.
+* Gear steps then grow across the first periods of a start, where the tank
+* is still small, and damp it enough that a weak code never starts.
+* Trapezoidal steps do not damp, and read the margins of a first pass at
+* slow_hot within 1.5 mV of gear at reltol 1e-4.
+option reltol=1e-3 method=trap
 
 save v(so) v(vdd) v(xdut.therm0) v(xdut.therm2) v(xdut.therm3)
 tran 100p 748n

@@ -18,10 +18,10 @@ set num_threads=1
 
 * ------------------------------------------------------------------ start-up
 save outp outn
-tran 1p 20n
+tran 1p 15n
 let diff = v(outp) - v(outn)
-meas tran vmax max diff from=16n to=20n
-meas tran vmin min diff from=16n to=20n
+meas tran vmax max diff from=12n to=15n
+meas tran vmin min diff from=12n to=15n
 let threshold = 0.9 * (vmax - vmin) / 2
 meas tran t_up when diff=$&threshold rise=1 from=1n
 if t_up gt 1n

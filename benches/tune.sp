@@ -3,16 +3,19 @@ vco12 tune bench
 * tune.sp  band edges, order, overlap and output swing
 * ------------------------------------------------------------------------------
 
-.param code = 0  vtune = 0.1
+.param code = 0  vtune = 0.1  shiftp = 0  shiftn = 0
 .param en_low = 1  en_high = 1  en_on = 1u  test_on = 1u  clk_on = 1u
 .include $ROOT/benches/rf_part.spice
 
-* the tank is symmetric, so a small differential start is set
+* The tank is symmetric, so a small differential start is set. The
+* varactor gates start shifted from VTUNE by what the running tank pulls
+* them away, so that they begin near their settled level.
 .ic v(xdut.tp)={vdd+0.02} v(xdut.tn)={vdd-0.02}
+.ic v(xdut.vgp)={vtune+shiftp} v(xdut.vgn)={vtune+shiftn}
 
 .control
 set num_threads=1
-save v(xdut.tp) v(xdut.tn) v(outp) v(outn)
+save v(xdut.tp) v(xdut.tn) v(xdut.vgp) v(xdut.vgn) v(outp) v(outn)
 
 * one slot per code and VTUNE end, -1 until measured
 setplot const
@@ -25,16 +28,43 @@ let amplitude = vector(16)*0 - 1
 foreach end 0 1
   if $end = 0
     alterparam vtune = 0.1
+    let level = 0.1
   else
     alterparam vtune = 1.0
+    let level = 1.0
   end
   let code = 0
   while code < 8
     alterparam code = $&code
-    reset
 
-    * 3 ns to settle, then 20 periods
-    tran 1p 5.3n 0 2p
+    * The tank noise source would cut every step at 2 ps, so it is off,
+    * and the .ic start brings the tank to its amplitude within 1 ns.
+    * Trapezoidal steps of 0.5 ps read the frequency within 1.1 MHz of
+    * steps four times finer, where gear reads 5 MHz low. The varactor
+    * gates settle through their bias resistors in about 12 ns, and 1 ns
+    * after a plain start the frequency read up to 23 MHz off its settled
+    * value (ADCW 0, VTUNE 0.1 V, ff/wcs 1.08 V 125 C). A first run finds
+    * how far the tank pulls each gate, and the second starts each gate
+    * that far the other way, which reads within 3 MHz.
+    alterparam shiftp = 0
+    alterparam shiftn = 0
+    reset
+    alter @i.xdut.xtank.inoise[trrandom] = [ 2 1n 0 0 0 ]
+    option method=trap
+    tran 1p 1.5n 0 0.5p
+    meas tran gatep avg v(xdut.vgp) from=1n to=1.5n
+    meas tran gaten avg v(xdut.vgn) from=1n to=1.5n
+    let shiftp = const.level - gatep
+    let shiftn = const.level - gaten
+    alterparam shiftp = $&shiftp
+    alterparam shiftn = $&shiftn
+    destroy all
+    reset
+    alter @i.xdut.xtank.inoise[trrandom] = [ 2 1n 0 0 0 ]
+    option method=trap
+
+    * 1 ns to settle, then 10 periods
+    tran 1p 2.2n 0 0.5p
     let tank = v(xdut.tp) - v(xdut.tn)
     let buffered = v(outp) - v(outn)
     let onset = -1
@@ -43,8 +73,8 @@ foreach end 0 1
     let outmin = 1
     let tankmax = -1
     let tankmin = 1
-    meas tran onset when tank=0 rise=1 from=3n
-    meas tran finish when tank=0 rise=21 from=3n
+    meas tran onset when tank=0 rise=1 from=1n
+    meas tran finish when tank=0 rise=11 from=1n
     if finish > onset
       meas tran tankmax max tank from=onset to=finish
       meas tran tankmin min tank from=onset to=finish
@@ -52,7 +82,7 @@ foreach end 0 1
     if tankmax > 0.1
       meas tran outmax max buffered from=onset to=finish
       meas tran outmin min buffered from=onset to=finish
-      let freq = 20 / (finish - onset) / 1e9
+      let freq = 10 / (finish - onset) / 1e9
       if $end = 0
         let fhigh[code] = freq
       else

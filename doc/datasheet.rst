@@ -324,9 +324,10 @@ With TEST low the sequencer is held clear and THERM decodes the ADCW pins
 combinationally, so normal mode needs no clock. A pass therefore starts
 again after TEST falls and rises, even if CLK was stopped in between.
 
-The detector bases are AC-coupled from the tank and biased at 0.85 VTH,
+The detector bases are AC-coupled from the tank and biased at 0.864 VTH,
 and the replica base sits at VTH. DET exceeds REF when the rectified
-amplitude exceeds about 0.21 V peak. The hold time constant is 1.7 to
+amplitude exceeds the 0.136 VTH between the two bases, less the smaller
+base-emitter drop of the two followers, which share one emitter sink. The hold time constant is 1.7 to
 2.6 ns, so a band that stops oscillating reads 0 at its own decision.
 
 5. Blocks
@@ -354,13 +355,14 @@ size is noted beside the device in the schematic.
        mirror units, enable switch 80 um / 0.13 um
    * - peak_detector
      - coupling 59 fF (k of 0.89), npn13G2 followers, equal-unit rppd
-       divider at 0.85 VTH, 42 kohm emitter sinks, 38 fF hold caps
+       divider at 0.864 VTH (19 and 3 units), 42 kohm emitter sinks,
+       38 fF hold caps
    * - strongarm
      - PMOS inputs 8 um / 0.5 um, latch 2 um / 0.26 um, clock gated by
        TEST, NOR SR latch behind inverter-pair buffers
 
 The tank line (spice/tank_line.spice) is a lumped model outside the drawn
-core. Its strip coupling of 60.2 fF per group half comes from the
+core. Its strip coupling of 61.2 fF per group half comes from the
 TopMetal1 conductors over the Metal4 and Metal3 strips, with the oxide
 thicknesses of the SG13G2 Process Specification (sections 1.1 and 2.16),
 referred to the terminals by the linear voltage along the shorted line.

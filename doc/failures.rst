@@ -112,13 +112,28 @@ Each note gives what failed, its cause and the fix.
     and the device stress reached 1.513 V at slow_cold and 1.546 V at
     ss/bcs 1.32 V -40 C.
   - The same with a 96 um pair, C1 0.24 to 0.30 pF and a 20:1 tail
-    (startup and stress benches at slow_hot and slow_cold): start-up 6.1
-    to 12.5 ns and stress 1.43 V. A smaller C1 starts faster, a wider pair
+    (startup and stress benches at slow_hot and slow_cold, run on copies
+    of the extraction with the pair devices scaled by hand, not on a
+    redrawn core): start-up 6.1 to 12.5 ns and stress 1.43 V. A smaller C1 starts faster, a wider pair
     adds gm but also tank capacitance.
 
   Fixed with 80 um line conductors at 6.55 um spacing (60.2 fF per group
   half, 0.212 nH a side), C1 0.255 pF, 80 um enable switches, a 96 um pair
   and a 20:1 tail.
+
+1.13 Top band edge below its spare at ff/wcs
+  With a tune deck that lets the varactor gates settle (note 3.10) the
+  highest frequency at ff/wcs 1.08 V 125 C read 12.430 GHz, 30 MHz above
+  12.4 GHz, where the earlier deck had read 12.453 GHz. The lowest
+  frequency at ss/bcs 1.08 V 125 C held at 11.541 GHz. A two-point deck
+  (both edges, two-run start) gave the sensitivities: strip coupling +5%
+  moved the high edge by -31 MHz and the low edge by -105 MHz, half-line
+  inductance -0.5% by +34 and +31 MHz, and C1 -4.6% by +39 and +42 MHz.
+  Attempts: 81.3 um conductors at 6.49 um spacing gave 12.451 GHz high
+  (50.7 MHz spare). Fixed with 81.3 um conductors at 6.47 um spacing
+  (61.2 fF per group half, 0.211 nH a side, still from the metal stack),
+  which reads 12.457 GHz high at ff/wcs and 11.541 GHz low at ss/bcs, with
+  51.0 MHz least overlap at ff/wcs (tune bench, extracted core).
 
 2. Buffer, detector and comparator
 ==================================
@@ -177,8 +192,10 @@ Each note gives what failed, its cause and the fix.
 
 2.10 Detect bench read low
   The 2 ps time step damped the tank and the running margin read about
-  6 mV low. The bench holds 1 ps steps and starts the tank from a small
-  differential condition with the tank noise source off.
+  6 mV low. The bench starts the tank from a small differential condition
+  with the tank noise source off, and integrates with the trapezoidal
+  rule, which does not damp. Its steps of 2 ps read the margin within
+  0.2 mV of steps of 1 ps.
 
 3. Sequencer and top level
 ==========================
@@ -228,18 +245,42 @@ Each note gives what failed, its cause and the fix.
   even with the core off, and the run cost about 8.5 CPU-minutes a corner.
   The bench enables the core only around each decision and injects the
   noise in 2 ns bursts ahead of each start, which cut the cost to 0.42 of
-  the earlier run at typical.
+  the earlier run at typical. With trapezoidal steps (note 3.9) and EN
+  falling 1 ns after each decision, a corner takes 4.7 to 5.8
+  CPU-minutes on the extracted core, against 4 in the plan.
 
 3.9 Self-test mask at slow_hot
-  With the re-centred band plan the core takes 7.3 ns to 90% amplitude at
-  slow_hot (startup bench, extracted core). The self-test bench enabled
-  the core 6 ns before each decision, then 10 ns, then 14 ns, and the
-  mask read 15 (23:1 tail), 63 and 62 there. ADCW 6 and 7 still read 0
-  with the longest window, so the cause is not the window alone: the
-  weaker tank at those codes (406 mVpp least buffer swing at slow_hot) no
-  longer clears the detector threshold at VTUNE 0.55 V. The detector tap,
-  set for the first band plan, is not yet re-set, and the two mask rows
-  stand in signoff/pending. EN rises 14 ns before each decision.
+  With the re-centred band plan the mask read 62 at slow_hot (extracted
+  core). ADCW 6 and 7 read 0, and ADCW 0 of the first pass once, although
+  the detect bench gave 92 mV of running margin at ADCW 7 and VTUNE 0.55 V
+  there. Widening the EN window from 6 to 10 and 14 ns gave masks of 15
+  (23:1 tail), 63 and 62. The tank amplitude of the first pass showed the
+  cause: those codes never started. At reltol 1e-3 the Gear steps grew to
+  100 ps while the tank was still a few millivolts, and the integration
+  damped it faster than the core made it grow. The same pass at reltol
+  1e-4 started every code, with 91 mV of margin or more. The bench now
+  integrates with the trapezoidal rule at reltol 1e-3, which does not
+  damp. Its first-pass margins at slow_hot lie within 1.5 mV of the
+  reltol 1e-4 run, and the masks read 255, 0 and 127 at all five corners
+  (`signoff sim signoff/vco12.toml selftest`, extracted core). EN rises
+  14 ns before each decision and falls 1 ns after it.
+
+3.10 Tune bench off the settled frequency
+  The tune deck read each band 3 ns after its start with the tank noise
+  source on. The source's 2 ps breakpoints restart the integration at
+  first order, which read ADCW 0 at typical 13 MHz high against Gear steps
+  of 0.125 ps and cost 11 CPU-minutes a corner. The running tank also
+  pulls the varactor gates, which relax through their bias resistors in
+  about 12 ns. At ADCW 0, VTUNE 0.1 V and ff/wcs 1.08 V 125 C the VTUNE
+  pin sat 8 mV low after the start, and the frequency 1 ns after it read
+  23 MHz above its value 40 ns later. The deck now switches the source
+  off, integrates with the trapezoidal rule in 0.5 ps steps (within
+  1.1 MHz of Gear at 0.125 ps, where Gear at 0.5 ps reads 5.5 MHz low),
+  and makes two runs for each point. The first, 1.5 ns long, reads how
+  far the tank pulls each gate, and the second starts each gate that far
+  the other way and measures 10 periods from 1 ns. The band edges read
+  within 3 MHz of 40 ns runs at ff/wcs, ss/bcs and fast_hot, and a corner
+  costs 3.8 CPU-minutes.
 
 4. Flow
 =======

@@ -9,7 +9,7 @@ namespace eval crossings {
     variable output doc/crossings.rst
 
     # block, bench, extra arguments of signoff sim
-    # The sequencer is ideal logic in d_cosim and does not move with the
+    # The sequencer runs as RTL in d_cosim and does not move with the
     # corner, so the whole circuit takes the start-up bench, in which it
     # decodes ADCW, in place of the far longer self-test bench.
     variable blocks {
@@ -405,9 +405,10 @@ proc crossings::document {corners table command date} {
     append text "take the other combinations that the specification's ranges allow\n"
     append text "(VDD 1.08 to 1.32 V, -40 to 125 C). The shortest bench of each block\n"
     append text "runs once at each crossing, outside CI, and each figure is judged\n"
-    append text "against its row of the specification. The whole circuit takes the\n"
-    append text "start-up bench, because the sequencer is ideal logic in d_cosim and\n"
-    append text "does not change with the corner.\n\n"
+    append text "against its row of the specification. The core is simulated from its\n"
+    append text "extracted layout. The whole circuit takes the start-up bench, because\n"
+    append text "the sequencer runs as RTL in d_cosim and does not change with the\n"
+    append text "corner.\n\n"
     append text "1. Crossings\n============\n\n"
     append text "The crossings are the following corners.\n\n"
     set rows {}
