@@ -324,9 +324,9 @@ With TEST low the sequencer is held clear and THERM decodes the ADCW pins
 combinationally, so normal mode needs no clock. A pass therefore starts
 again after TEST falls and rises, even if CLK was stopped in between.
 
-The detector bases are AC-coupled from the tank and biased at 0.864 VTH,
+The detector bases are AC-coupled from the tank and biased at 0.893 VTH,
 and the replica base sits at VTH. DET exceeds REF when the rectified
-amplitude exceeds the 0.136 VTH between the two bases, less the smaller
+amplitude exceeds the 0.107 VTH between the two bases, less the smaller
 base-emitter drop of the two followers, which share one emitter sink. The hold time constant is 1.7 to
 2.6 ns, so a band that stops oscillating reads 0 at its own decision.
 
@@ -355,7 +355,7 @@ size is noted beside the device in the schematic.
        mirror units, enable switch 80 um / 0.13 um
    * - peak_detector
      - coupling 59 fF (k of 0.89), npn13G2 followers, equal-unit rppd
-       divider at 0.864 VTH (19 and 3 units), 42 kohm emitter sinks,
+       divider at 0.893 VTH (25 and 3 units), 42 kohm emitter sinks,
        38 fF hold caps
    * - strongarm
      - PMOS inputs 8 um / 0.5 um, latch 2 um / 0.26 um, clock gated by
@@ -644,12 +644,17 @@ holds that source below the circuit's .noise figure at every corner, so no
 start-up time is flattered. The tune, tail and detect benches also set a
 20 mV differential initial condition, which shortens their settling.
 
-The detect bench starts the oscillator from that condition alone and
-switches the tank noise source off, because its 2 ps steps would cut every
-time step short. Its steps are held to 1 ps, since 2 ps steps damp the tank
-and read the running margin about 3 mV low. Each decision is taken on a
-CLK edge through 50 ohm, 5 ns after the start, and CMP is read 3 ns after
-the edge and again at the end of the reset half that follows. The latch
+The tune and detect benches start the oscillator from that condition alone
+and switch the tank noise source off, because its 2 ps steps would cut
+every time step short. Both integrate with the trapezoidal rule, which
+does not damp the tank as Gear steps do. The tune bench steps by 0.5 ps,
+and runs each point twice: a 1.5 ns run reads how far the running tank
+pulls each varactor gate from VTUNE, and the second run starts each gate
+that far the other way, so the gates begin near their settled level and
+the frequency of 10 periods from 1 ns reads within 3 MHz of a 40 ns run.
+The detect bench steps by 2 ps. Each decision is taken on a CLK edge
+through 50 ohm, 5 ns after the start, and CMP is read 3 ns after the edge
+and again once CLK has fallen and the latch alone holds it. The latch
 starts in the state opposite to the right decision, so CMP must change.
 
 The comparator source impedance is that of the REF output of
@@ -657,11 +662,14 @@ peak_detector, from an .ac run at its operating point at typical (TP and TN
 at VDD, VTH 1.00 V): 3.6 kohm at low frequency and 46 fF from 1 to 10 GHz.
 
 The selftest bench enables the core only from 14 ns before each decision
-(4 ns before its code begins) to 2 ns after it, so the core restarts for
+(4 ns before its code begins) to 1 ns after it, so the core restarts for
 every code. In the stopped pass EN falls as code 7 begins. The bench
 replaces the tank source by bursts of the same density, 2 ns long and
 20 ns apart, each starting 0.5 ns before an EN rise, so the time step can
 grow while the core is off.
 The core therefore starts in the band of the code before and steps to
 its own band 4 ns later; a band change under a core that has run for a
-whole code is not run by this bench.
+whole code is not run by this bench. The bench runs at reltol 1e-3 with
+trapezoidal steps, because Gear steps at that tolerance damp a start
+that is still a few millivolts, and its first-pass margins at slow_hot
+lie within 1.5 mV of a run at reltol 1e-4.

@@ -146,38 +146,48 @@ run that made them.
        11.769 GHz low with ss MOS and bcs passives at 1.08 V and 125 C.
      - major
      - A core redrawn with less coupling at its tank, source and tail
-       nodes, 80 um line conductors at 6.55 um spacing (60.2 fF per group
+       nodes, 81.3 um line conductors at 6.47 um spacing (61.2 fF per group
        half), 0.255 pF C1, 184 um varactors, 80 um enable switches, a 96 um
-       pair and a 20:1 tail mirror (doc/failures.rst, 1.10 and 1.12).
+       pair and a 20:1 tail mirror (doc/failures.rst, 1.10, 1.12 and 1.13).
      - make crossings (doc/crossings.rst) and signoff/vco12_crossings.toml,
        which keeps the tuning rows at ss/bcs 1.08 V 125 C, ss/bcs 1.32 V
-       -40 C and ff/wcs 1.08 V 125 C. Extracted core: 11.542 GHz low
-       (ss/bcs 1.08 V 125 C) and 12.453 GHz high with 52.3 MHz overlap
-       (ff/wcs 1.08 V 125 C); at the locked corners 11.347 GHz low
-       (fast_hot), 12.650 GHz high (slow_cold) and 64.5 MHz overlap
-       (fast_hot). The self-test mask misses at slow_hot (signoff/pending).
+       -40 C and ff/wcs 1.08 V 125 C. Clean-clone CI run, extracted core:
+       11.540 GHz low (ss/bcs 1.08 V 125 C) and 12.457 GHz high with
+       51.0 MHz overlap (ff/wcs 1.08 V 125 C); at the locked corners
+       11.343 GHz low (fast_hot), 12.662 GHz high (slow_cold) and 56.6 MHz
+       overlap (fast_hot). The self-test masks read 255, 0 and 127 at all
+       five corners.
    * - 9
      - The comparator offset is not reported.
      - minor
      - Comparator bench driven through the detector's REF source impedance
        (3.6 kohm, 46 fF) on the real clock edge.
-     - Own row comparator_offset (20 samples, 3 sigma at most 25 mV):
-       11.1 mV at typical (signoff sim, schematic).
+     - Own row comparator_offset (20 samples, 3 sigma at most 25 mV,
+       which with three sigma of the detector's spread fits within the
+       least detector margin): 11.2 mV at typical (clean-clone CI run).
    * - 10
      - The self-test decision was run under mismatch at typical only, while
        the weakest tank is at ff MOS, wcs passives, 1.08 V and 125 C.
      - minor
-     - Detector divider tap at 0.864 VTH, which balances the margins there
-       (92 mV running, 100 mV disabled, schematic).
-     - Own row selftest_mismatch_crossing in signoff/vco12_crossings.toml,
-       20 samples at that crossing. Stress held at the strongest crossing
-       by own row crossing_stress (1.465 V on the schematic).
+     - On the extracted core with the widened line the least running
+       margin moved to slow_hot (42.2 mV nominal at ADCW 7, VTUNE 0.1 V).
+       The detector divider tap moved from 0.864 to 0.893 VTH, which gives
+       69.0 mV running and 73.7 mV disabled there (doc/failures.rst, 2.11).
+     - Own rows selftest_mismatch_slow_hot (20 samples at slow_hot) and
+       selftest_mismatch_crossing (20 samples at ff/wcs 1.08 V 125 C, in
+       signoff/vco12_crossings.toml): right in 20 of 20 at both, with
+       margins of 58.5 mV or more running and 62.2 mV or more disabled.
+       Stress held at the strongest crossing by own row crossing_stress
+       (1.415 V, extracted core).
    * - 11
      - CI costs 136.7 CPU-minutes before the new rows, about 230 after.
      - major
-     - Detect deck of about 40 s a sample; self-test bench that enables
-       the core only around each decision (0.42 of its earlier cost).
-     - CI wall time and CPU-minutes in the README.
+     - Detect deck of about 12 s a sample and tune deck of 3.8
+       CPU-minutes a corner, both with trapezoidal steps; self-test bench
+       that enables the core only around each decision, 4.7 to 5.8
+       CPU-minutes a corner (doc/failures.rst, 3.8 to 3.10).
+     - Clean-clone .ci/run: CIWALL wall and CICPU CPU-minutes on 8 cores,
+       with each bench's share in the README.
    * - R4
      - The tune, tail, detect and tanknoise benches repeat one RF-part
        fixture, so a change to it can miss a bench.

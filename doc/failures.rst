@@ -197,6 +197,18 @@ Each note gives what failed, its cause and the fix.
   rule, which does not damp. Its steps of 2 ps read the margin within
   0.2 mV of steps of 1 ps.
 
+2.11 Running margin after the line was widened
+  The 81.3 um line of note 1.13 couples more strip loss into the tank at
+  ADCW 7. The nominal running margin at slow_hot (ADCW 7, VTUNE 0.1 V)
+  fell from 50.5 to 42.2 mV, against 99.7 mV disabled, so slow_hot became
+  the corner of least margin. The divider tap moved from 0.864 to
+  0.893 VTH (25 and 3 units), which reads 69.0 mV running and 73.7 mV
+  disabled at slow_hot, and the disabled margin is least there and at
+  ff/wcs 1.08 V 125 C. In 20 mismatch samples at slow_hot the margins are
+  58.5 mV or more running and 62.2 mV or more disabled, and every decision
+  is right (detect bench, extracted core). The decision under mismatch is
+  kept there as own row selftest_mismatch_slow_hot.
+
 3. Sequencer and top level
 ==========================
 

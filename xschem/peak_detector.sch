@@ -24,14 +24,14 @@ C {sg13g2_pr/cap_cmim.sym} 600 -700 0 0 {name=C2 w=6.2e-6 l=6.2e-6}
 C {devices/lab_pin.sym} 600 -730 0 0 {name=l3 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} 600 -670 0 0 {name=l4 sig_type=std_logic lab=B2}
 T {matches C1} 540 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 -700 0 0 {name=R1 w=0.5e-6 l=100e-6 m=19 body=VSS}
+C {sg13g2_pr/rppd.sym} 1000 -700 0 0 {name=R1 w=0.5e-6 l=100e-6 m=25 body=VSS}
 C {devices/lab_pin.sym} 1000 -730 0 0 {name=l5 sig_type=std_logic lab=VTH}
 C {devices/lab_pin.sym} 1000 -670 0 0 {name=l6 sig_type=std_logic lab=TAP}
-T {19 equal units in parallel} 940 -640 0 0 0.2 0.2 {}
+T {25 equal units in parallel} 940 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 -700 0 0 {name=R2 w=0.5e-6 l=100e-6 m=3 body=VSS}
 C {devices/lab_pin.sym} 1400 -730 0 0 {name=l7 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 1400 -670 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {3 equal units, tap at 0.864 VTH, margins balanced at the weakest tank} 1340 -640 0 0 0.2 0.2 {}
+T {3 equal units, tap at 0.893 VTH, margins balanced at slow_hot} 1340 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 -700 0 0 {name=R3 w=0.5e-6 l=40e-6 body=VSS}
 C {devices/lab_pin.sym} 1800 -730 0 0 {name=l9 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 1800 -670 0 0 {name=l10 sig_type=std_logic lab=B1}

@@ -39,7 +39,7 @@ and every bench simulates its extraction.
 
 The table gives the worst figure of each row of the specification, and of
 the project's own rows, over the corners that the row covers. The figures
-come from one run of `signoff run signoff/vco12.toml` in the working tree
+come from the `signoff run signoff/vco12.toml` of a clean-clone `.ci/run`
 on 2026-12-23, which simulated the extracted core (Magic, flattened, with
 the isolbox added back) and the schematics of the other blocks at typical,
 slow_cold, slow_hot, fast_cold and fast_hot. The Verilog-A model is not
@@ -47,43 +47,45 @@ built yet.
 
 | Row | Limit | Worst, extracted core | Corner |
 |---|---|---|---|
-| tuning_low, lowest frequency (ADCW 7) | at most 11.6 GHz | 11.347 GHz | fast_hot |
-| tuning_high, highest frequency (ADCW 0) | at least 12.4 GHz | 12.650 GHz | slow_cold |
+| tuning_low, lowest frequency (ADCW 7) | at most 11.6 GHz | 11.343 GHz | fast_hot |
+| tuning_high, highest frequency (ADCW 0) | at least 12.4 GHz | 12.662 GHz | slow_cold |
 | band_order, frequency rises as ADCW falls | 1 | 1 | every corner |
-| band_overlap, least adjacent overlap | at least 40 MHz | 64.5 MHz | fast_hot |
-| swing, least output swing into 40 fF | at least 300 mVpp | 406.5 mVpp | slow_hot |
-| startup, EN to 90% amplitude | at most 10 ns | 7.31 ns | slow_hot |
+| band_overlap, least adjacent overlap | at least 40 MHz | 56.6 MHz | fast_hot |
+| swing, least output swing into 40 fF | at least 300 mVpp | 403.5 mVpp | slow_hot |
+| startup, EN to 90% amplitude | at most 10 ns | 8.21 ns | slow_hot |
 | supply_current | at most 14 mA | 6.87 mA | typical |
-| selftest_running, mask | 255 | 62, missed | slow_hot |
+| selftest_running, mask | 255 | 255 | every corner |
 | selftest_disabled, mask | 0 | 0 | every corner |
 | selftest_mismatch, right decisions | 1 | 1 in 20 of 20 samples | typical |
-| function_typical, frequency at ADCW 3, VTUNE 0.55 V | 11.6 to 12.4 GHz | 11.835 GHz | typical |
-| function_corners, swing at ADCW 3, VTUNE 0.55 V | at least 300 mVpp | 609.5 mVpp | slow_hot |
-| tail_headroom, at 1.08 V and -40 C | at least 0 mV | 107.8 mV | slow_cold |
-| device_stress, at 1.32 V | at most 1.5 V | 1.434 V | slow_cold |
+| function_typical, frequency at ADCW 3, VTUNE 0.55 V | 11.6 to 12.4 GHz | 11.848 GHz | typical |
+| function_corners, swing at ADCW 3, VTUNE 0.55 V | at least 300 mVpp | 605.9 mVpp | slow_hot |
+| tail_headroom, at 1.08 V and -40 C | at least 0 mV | 108.5 mV | slow_cold |
+| device_stress, at 1.32 V | at most 1.5 V | 1.433 V | slow_cold |
 | model_agreement | at most 1% | not built yet | |
 | phase_noise | at most -95 dBc/Hz | not built yet | typical |
 | phase_noise_stretch (stretch) | at most -100 dBc/Hz | not built yet | typical |
 | logic_bench, logic_reset | 0 | not built yet | |
 | flow_routing and the four slack rows | 0 violations, no negative slack | not built yet | |
-| startup_noise (own row), noise source over .noise | at most 1 | 0.890 | fast_cold |
-| selftest_dead_top (own row), mask stopped at code 7 | 127 | 63, missed | slow_hot |
+| startup_noise (own row), noise source over .noise | at most 1 | 0.889 | fast_cold |
+| selftest_dead_top (own row), mask stopped at code 7 | 127 | 127 | every corner |
 | comparator_offset (own row), 3 sigma of 20 samples | at most 25 mV | 11.2 mV | typical |
+| selftest_mismatch_slow_hot (own row), right decisions | 1 | 1 in 20 of 20 samples | slow_hot |
 
-At the crossings of signoff/vco12_crossings.toml (run of the same day,
-extracted core) the lowest band reads 11.542 GHz at ss/bcs, 1.08 V, 125 C
-and the highest 12.453 GHz at ff/wcs, 1.08 V, 125 C, with a least overlap
-of 52.3 MHz there. The device stress reads 1.416 V at ss/bcs, 1.32 V,
--40 C, and the self-test decided right in 20 of 20 mismatch samples at
-ff/wcs, 1.08 V, 125 C. The schematic core gives 11.576 GHz low and
-14.131 GHz high at typical (`signoff sim signoff/vco12.toml tune --corner
-typical --schematic`), so the drawn core lowers the top of the range by
-about 1.4 GHz.
+At the crossings of signoff/vco12_crossings.toml (same run, extracted
+core) the lowest band reads 11.540 GHz at ss/bcs, 1.08 V, 125 C and the
+highest 12.457 GHz at ff/wcs, 1.08 V, 125 C, so both edges keep 50 MHz or
+more, with a least overlap of 51.0 MHz at ff/wcs. The device stress reads
+1.415 V at ss/bcs, 1.32 V, -40 C, and the self-test decided right in 20 of
+20 mismatch samples at ff/wcs, 1.08 V, 125 C, with running margins of
+67.3 mV or more and disabled margins of 62.2 mV or more. The tune bench
+lets the varactor gates settle before it measures (doc/failures.rst, 3.10),
+so its edges lie within 3 MHz of 40 ns runs.
 
 The configuration signoff/vco12_crossings.toml holds the tuning, swing,
 stress and self-test rows at the crossings where the first band plan
 missed, and signoff/vco_core.toml the drawn core alone (DRC, extraction and
-tail_headroom on the core bench). Their figures are in the datasheet.
+tail_headroom on the core bench, 108.4 mV at slow_cold). Their figures are
+in the datasheet.
 
 Rows that are not met, and parts that are not built yet, are listed in
 [signoff/pending](signoff/pending). The datasheet is
