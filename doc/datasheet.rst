@@ -81,16 +81,16 @@ The macro has the pins below. Logic levels are VSS and VDD.
 3. Performance
 ==============
 
-The figures of this section come from the sign-off run of the first
-schematic, before the core was drawn and the band plan re-centred on its
-extraction. The results table of the README gives the figures of the
-current design on the extracted core. The first run
-(``signoff run signoff/vco12.toml``) covered the five corners of the
-specification: typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss,
-wcs passives, 1.08 V), fast_cold and fast_hot (ff, bcs passives, 1.32 V).
-Each figure is the worst over the corners that its row covers, at the
-corner named. No figure comes from an extracted layout yet, and the
-Verilog-A model and its phase-noise estimate are not built yet.
+The figures of this section come from the sign-off runs of a clean-clone
+``.ci/run`` on 2026-12-23 (``signoff run signoff/vco12.toml`` and
+``signoff run signoff/vco12_crossings.toml``). The first covers the five
+corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold and
+slow_hot (ss, wcs passives, 1.08 V), fast_cold and fast_hot (ff, bcs
+passives, 1.32 V). Each figure is the worst over the corners that its row
+covers, at the corner named. Every bench simulates the core as extracted
+from its layout, with the other blocks as schematics, and the comparator
+bench holds the comparator and a detector replica alone. The Verilog-A
+model and its phase-noise estimate are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -103,74 +103,74 @@ Verilog-A model and its phase-noise estimate are not built yet.
      - Source
    * - tuning_low, lowest frequency (ADCW 7)
      - at most 11.6 GHz
-     - 11.538 GHz
+     - 11.343 GHz
      - fast_hot
-     - schematic, tune bench
+     - extracted, tune bench
    * - tuning_high, highest frequency (ADCW 0)
      - at least 12.4 GHz
-     - 12.723 GHz
-     - slow_hot
-     - schematic, tune bench
+     - 12.662 GHz
+     - slow_cold
+     - extracted, tune bench
    * - band_order, frequency rises as ADCW falls
      - 1
      - 1
      - every corner
-     - schematic, tune bench
+     - extracted, tune bench
    * - band_overlap, least adjacent overlap
      - at least 40 MHz
-     - 124.7 MHz
+     - 56.6 MHz
      - fast_hot
-     - schematic, tune bench
+     - extracted, tune bench
    * - swing, least output swing into 40 fF
      - at least 300 mVpp
-     - 579.6 mVpp
+     - 403.4 mVpp
      - slow_hot
-     - schematic, tune bench
+     - extracted, tune bench
    * - startup, EN to 90% amplitude
      - at most 10 ns
-     - 3.31 ns
+     - 8.21 ns
      - slow_hot
-     - schematic, startup bench
+     - extracted, startup bench
    * - supply_current
      - at most 14 mA
-     - 5.86 mA
+     - 6.87 mA
      - typical
-     - schematic, idd bench
+     - extracted, idd bench
    * - selftest_running, mask
      - 255
      - 255
      - every corner
-     - schematic, selftest bench
+     - extracted, selftest bench
    * - selftest_disabled, mask
      - 0
      - 0
      - every corner
-     - schematic, selftest bench
+     - extracted, selftest bench
    * - selftest_mismatch, right decisions
      - 1
      - 1 in 20 of 20 samples
      - typical
-     - schematic, detect bench
+     - extracted, detect bench
    * - function_typical, frequency at ADCW 3, VTUNE 0.55 V
      - 11.6 to 12.4 GHz
-     - 11.944 GHz
+     - 11.848 GHz
      - typical
-     - schematic, main bench
+     - extracted, main bench
    * - function_corners, swing at ADCW 3, VTUNE 0.55 V
      - at least 300 mVpp
-     - 670.5 mVpp
+     - 605.9 mVpp
      - slow_hot
-     - schematic, main bench
+     - extracted, main bench
    * - tail_headroom, at 1.08 V and -40 C
      - at least 0 mV
-     - 108.0 mV
+     - 108.5 mV
      - slow_cold
-     - schematic, tail bench
+     - extracted, tail bench
    * - device_stress, at 1.32 V
      - at most 1.5 V
-     - 1.444 V
+     - 1.433 V
      - slow_cold
-     - schematic, stress bench
+     - extracted, stress bench
    * - model_agreement
      - at most 1%
      - not built yet
@@ -198,17 +198,69 @@ Verilog-A model and its phase-noise estimate are not built yet.
      - OpenROAD
    * - startup_noise (own row), noise source over .noise
      - at most 1
-     - 0.916
+     - 0.889
      - fast_cold
-     - schematic, tanknoise bench
+     - extracted, tanknoise bench
    * - selftest_dead_top (own row), mask stopped at code 7
      - 127
      - 127
      - every corner
-     - schematic, selftest bench
+     - extracted, selftest bench
+   * - comparator_offset (own row), 3 sigma of 20 samples
+     - at most 25 mV
+     - 11.2 mV
+     - typical
+     - schematic, comparator bench
+   * - selftest_mismatch_slow_hot (own row), right decisions
+     - 1
+     - 1 in 20 of 20 samples
+     - slow_hot
+     - extracted, detect bench
 
+The rows kept at the crossings of MOS against passives read as follows,
+from the second run (extracted core). The crossings are ss_bcs_hot_low
+(ss, bcs, 1.08 V, 125 C), ss_bcs_cold_high (ss, bcs, 1.32 V, -40 C) and
+ff_wcs_hot_low (ff, wcs, 1.08 V, 125 C). Both band edges keep 50 MHz or
+more beyond 11.6 and 12.4 GHz there.
 
-The bands at the typical corner are listed below, from the same run. Each
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Row
+     - Limit
+     - Worst
+     - Crossing
+   * - crossing_tuning_low, lowest frequency (ADCW 7)
+     - at most 11.6 GHz
+     - 11.540 GHz
+     - ss_bcs_hot_low
+   * - crossing_tuning_high, highest frequency (ADCW 0)
+     - at least 12.4 GHz
+     - 12.457 GHz
+     - ff_wcs_hot_low
+   * - crossing_band_order
+     - 1
+     - 1
+     - every crossing
+   * - crossing_band_overlap, least adjacent overlap
+     - at least 40 MHz
+     - 51.0 MHz
+     - ff_wcs_hot_low
+   * - crossing_swing, least output swing
+     - at least 300 mVpp
+     - 467.4 mVpp
+     - ff_wcs_hot_low
+   * - crossing_stress, strongest tank
+     - at most 1.5 V
+     - 1.415 V
+     - ss_bcs_cold_high
+   * - selftest_mismatch_crossing, right decisions
+     - 1
+     - 1 in 20 of 20 samples
+     - ff_wcs_hot_low
+
+The bands at the typical corner are listed below, from the first run. Each
 band spans VTUNE 1.0 V (bottom) to 0.1 V (top), and the overlap is that of
 the band with the next higher code.
 
@@ -221,47 +273,43 @@ the band with the next higher code.
      - Top (GHz)
      - Overlap with next (MHz)
    * - 0
-     - 12.427
-     - 12.857
-     - 228
+     - 12.422
+     - 12.775
+     - 127.8
    * - 1
-     - 12.242
-     - 12.655
-     - 220
+     - 12.210
+     - 12.550
+     - 120.6
    * - 2
-     - 12.062
-     - 12.461
-     - 212
+     - 12.002
+     - 12.330
+     - 115.7
    * - 3
-     - 11.890
-     - 12.275
-     - 205
+     - 11.801
+     - 12.118
+     - 111.6
    * - 4
-     - 11.724
-     - 12.095
-     - 199
+     - 11.608
+     - 11.913
+     - 108.1
    * - 5
-     - 11.563
-     - 11.923
-     - 192
+     - 11.421
+     - 11.716
+     - 105.2
    * - 6
-     - 11.409
-     - 11.756
-     - 186
+     - 11.241
+     - 11.526
+     - 111.7
    * - 7
-     - 11.259
-     - 11.595
+     - 11.076
+     - 11.353
      -  
 
-Over the 20 mismatch samples of the detect bench at typical, DET exceeds
-REF by 180.1 mV or more while the core runs at ADCW 7, and REF exceeds DET
-by 112.2 mV or more with EN low (``signoff sim signoff/vco12.toml detect
---samples 20``, schematic).
-
-The margins without mismatch at ADCW 7 and VTUNE 0.1 V are given below
-for the corners and crossings run, from single ``signoff sim`` runs of the
-detect bench on the schematic. The crossings (fast MOS with worst-case
-passives and HBT at 1.08 V) are configured in signoff/vco12_crossings.toml.
+The detector margins without mismatch at ADCW 7 and VTUNE 0.1 V are given
+below, from single ``signoff sim signoff/vco12.toml detect --samples 0``
+runs (extracted core). The disabled margin does not depend on the MOS
+corner, so it is least at 1.08 V and 125 C, at slow_hot and at
+ff_wcs_hot_low alike.
 
 .. list-table::
    :header-rows: 1
@@ -271,30 +319,27 @@ passives and HBT at 1.08 V) are configured in signoff/vco12_crossings.toml.
      - Running margin (mV)
      - Disabled margin (mV)
    * - typical
-     - 189.2
-     - 116.3
+     - 172.1
+     - 79.1
    * - slow_hot
-     - 127.2
-     - 111.8
-   * - ff_wcs_hot_low (ff, wcs, 1.08 V, 125 C)
-     - 98.5
-     - 111.8
-   * - ff_wcs_cold_low (ff, wcs, 1.08 V, -40 C)
-     - 170.8
-     - 117.2
+     - 69.0
+     - 73.7
+   * - fast_cold
+     - 219.5
+     - 82.0
 
-The running margin is least at ff_wcs_hot_low, 1.5 mV under the 100 mV of
-the design. The own row selftest_mismatch_crossing holds the 20-sample
-detect decision there. Over those samples every decision is right, the
-running margin is 91.9 mV or more and the disabled margin 106.3 mV or more
-(``signoff sim signoff/vco12_crossings.toml detect --corner ff_wcs_hot_low
---samples 20``, schematic).
+Over the 20 mismatch samples of the detect bench in the same CI run, the
+running margin is 165.2 mV or more at typical, 58.5 mV or more at slow_hot
+and 67.3 mV or more at ff_wcs_hot_low, and the disabled margin is 70.6 mV
+or more at typical and 62.2 mV or more at slow_hot and ff_wcs_hot_low.
+Every decision is right. The own rows selftest_mismatch_slow_hot and
+selftest_mismatch_crossing hold these decisions.
 
-The input-referred offset of the comparator over 20 mismatch samples at
-typical has a mean of 0.75 mV and a sigma of 3.44 mV (comparator bench,
-``signoff sim signoff/vco12.toml comparator --samples 20``, schematic). The
-own row comparator_offset holds the mean plus 3 sigma, 11.1 mV, at 25 mV or
-less, so that four times it fits within a margin of 100 mV.
+The input-referred offset of the comparator over its 20 mismatch samples
+has a mean of 0.78 mV and a sigma of 3.48 mV (comparator bench, same CI
+run). The own row comparator_offset holds the mean plus 3 sigma, 11.2 mV,
+at 25 mV or less, so that with three sigma of the detector's own margin
+spread at slow_hot (22.5 mV) it fits within the least margin of 69.0 mV.
 
 4. Self-test
 ============
@@ -532,7 +577,8 @@ The core has its own configuration (signoff/vco_core.toml) with one row,
 the tail headroom at 1.08 V and -40 C on the extracted core. The core
 bench runs it with the tank line, core_passives, the buffer and the
 detector around the core, at ADCW 7 and VTUNE 0.1 V. The table gives the
-figures of ``signoff run signoff/vco_core.toml``, from the extracted layout.
+figures of ``signoff run signoff/vco_core.toml`` in the clean-clone CI run
+of b5536d4, from the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -542,13 +588,13 @@ figures of ``signoff run signoff/vco_core.toml``, from the extracted layout.
      - Headroom (mV)
      - Limit (mV)
    * - typical
-     - 145.8
+     - 146.5
      - at least 0
    * - slow_cold, slow_hot
-     - 107.6
+     - 108.4
      - at least 0
    * - fast_cold, fast_hot
-     - 190.6
+     - 191.2
      - at least 0
 
 The headroom is less than on the first drawn core (161.3 mV at slow_cold),
@@ -561,9 +607,9 @@ instead of 1.7 mA.
 The drawn core lowers every band. The table compares the tune bench at
 the typical corner on the schematic core
 (``signoff sim signoff/vco12.toml tune --corner typical --schematic``) and
-on the extracted core (sign-off run of the README results), both with the
-band plan that is centred on the extraction. The schematic core carries
-no wire loads inside the core.
+on the extracted core (clean-clone CI run of b5536d4), both with the band
+plan that is centred on the extraction. The schematic core carries no wire
+loads inside the core.
 
 .. list-table::
    :header-rows: 1
@@ -573,17 +619,17 @@ no wire loads inside the core.
      - Schematic core
      - Extracted core
    * - tuning_low (ADCW 7, VTUNE 1.0 V)
-     - 11.576 GHz
-     - 11.080 GHz
+     - 11.567 GHz
+     - 11.076 GHz
    * - tuning_high (ADCW 0, VTUNE 0.1 V)
-     - 14.131 GHz
-     - 12.764 GHz
+     - 14.134 GHz
+     - 12.775 GHz
    * - band_overlap
-     - 282.0 MHz
-     - 109.1 MHz
+     - 277.2 MHz
+     - 105.2 MHz
    * - swing
-     - 659.0 mVpp
-     - 706.5 mVpp
+     - 662.3 mVpp
+     - 710.2 mVpp
 
 7. Verification
 ===============

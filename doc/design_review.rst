@@ -12,8 +12,8 @@ Design review
 The plan was reviewed from the specification and the plan alone before any
 design work. Each finding below was shown with a failing case. The table
 gives that case, its severity, the fix now in the design and the test or
-run that covers it, with its result in the sign-off run of the schematic
-recorded in the datasheet.
+run that covers it, with its result in the clean-clone CI run recorded in
+the datasheet (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -31,16 +31,19 @@ recorded in the datasheet.
      - Pair in the kit's isolbox well, bulk through rppd to the source
        mid-point, ring at VDD. A of 0.62 V or less at fast_cold.
      - Row device_stress (stress bench, every terminal of every kit device
-       at 1.32 V): met, 1.444 V worst (slow_cold). LVS of the drawn core with its isolbox: the
-       core is not drawn yet (pending vco_core-layout).
+       at 1.32 V): met, 1.433 V worst (slow_cold, clean-clone CI run of
+       b5536d4, extracted core). LVS of the drawn core with its isolbox
+       stands as tool row vco_core:lvs:vco_core, and make isolbox matches
+       the isolbox.
    * - 2
      - Detector base bias that follows VDD puts the npn base at 1.70 V
        against the substrate at fast_cold.
      - blocker
-     - VTH is a fixed 1.00 V bench level, detector bases at 0.85 VTH by an
-       equal-unit rppd divider, replica base at VTH.
+     - VTH is a fixed 1.00 V bench level, detector bases at 0.893 VTH by
+       an equal-unit rppd divider (25 and 3 units), replica base at VTH.
      - Rows device_stress, selftest_running and selftest_disabled at every
-       corner: met, masks 255 and 0 at every corner; stress met.
+       corner: met, masks 255 and 0 at every corner and stress 1.433 V
+       (clean-clone CI run of b5536d4, extracted core).
    * - 3
      - Detector margin ignores peak rectification and coupling loss:
        DET - REF of 38 to 79 mV at A = 0.35 V and k = 0.73.
@@ -49,12 +52,15 @@ recorded in the datasheet.
        margins 100 mV or more at the comparator inputs.
      - Detect bench, 20 mismatch samples at ADCW 7 (row
        selftest_mismatch), both margins printed in mV: met in 20 of 20
-       samples at typical, running margin 180.1 mV or more, disabled
-       margin 112.2 mV or more. Without mismatch the running margin is
-       98.5 mV at ff MOS with worst-case passives, 1.08 V and 125 C, under
-       the 100 mV of the fix (own row selftest_mismatch_crossing). The
-       comparator offset is 11.1 mV at 3 sigma (own row
-       comparator_offset).
+       samples at typical (165.2 mV or more running, 70.6 mV or more
+       disabled), and at slow_hot and ff/wcs 1.08 V 125 C (own rows
+       selftest_mismatch_slow_hot and selftest_mismatch_crossing), with
+       58.5 mV or more running and 62.2 mV or more disabled (clean-clone
+       CI run of b5536d4, extracted core). The 100 mV of the fix is not
+       held on the extracted core: without mismatch the least margins are
+       69.0 mV running and 73.7 mV disabled at slow_hot
+       (doc/failures.rst, 2.11). The comparator offset is 11.2 mV at 3
+       sigma (own row comparator_offset).
    * - 4
      - A NAND SR latch after a PMOS-input StrongARM reads 1 during reset,
        so mask_disabled reads 255.
@@ -67,15 +73,18 @@ recorded in the datasheet.
      - major
      - NBIAS stays biased, EN closes a series switch in each core and
        buffer tail.
-     - Row startup at every corner: met, 3.31 ns worst (slow_hot). Row tail_headroom at
-       1.08 V and -40 C: met, 108.0 mV worst (slow_cold).
+     - Row startup at every corner: met, 8.21 ns worst (slow_hot). Row
+       tail_headroom at 1.08 V and -40 C: met, 108.5 mV worst (slow_cold).
+       Both from the clean-clone CI run of b5536d4, extracted core.
    * - 6
      - A varactor span of 1.6 band steps leaves 33 MHz of overlap at the
        low codes after a 25% drift.
      - major
      - Span of 1.75 steps or more at ADCW 6 to 7 (2.1 steps at typical).
      - Row band_overlap at every corner, and the tune bench prints each
-       adjacent overlap: met, 124.7 MHz worst (fast_hot).
+       adjacent overlap: met, 56.6 MHz worst (fast_hot), and 51.0 MHz at
+       ff/wcs 1.08 V 125 C (clean-clone CI run of b5536d4, extracted
+       core).
    * - 7
      - Tune and detect benches without the next stage's load read 40 to
        77 MHz high.
@@ -83,8 +92,10 @@ recorded in the datasheet.
      - The tune bench holds the whole RF part (buffer with 40 fF per side,
        detector with its VTH bias, comparator); the detect bench holds the
        buffer and its loads.
-     - Tuning rows at every corner: met, 11.538 GHz low (fast_hot) and 12.723 GHz high (slow_hot). Model agreement: the model is
-       not built yet (pending model_agreement).
+     - Tuning rows at every corner: met, 11.343 GHz low (fast_hot) and
+       12.662 GHz high (slow_cold) (clean-clone CI run of b5536d4,
+       extracted core). Model agreement: the model is not built yet
+       (pending model_agreement).
 
 2. Cases from a second review
 =============================
@@ -183,11 +194,12 @@ run that made them.
      - CI costs 136.7 CPU-minutes before the new rows, about 230 after.
      - major
      - Detect deck of about 12 s a sample and tune deck of 3.8
-       CPU-minutes a corner, both with trapezoidal steps; self-test bench
+       CPU-minutes a corner, both with trapezoidal steps. Self-test bench
        that enables the core only around each decision, 4.7 to 5.8
        CPU-minutes a corner (doc/failures.rst, 3.8 to 3.10).
-     - Clean-clone .ci/run: CIWALL wall and CICPU CPU-minutes on 8 cores,
-       with each bench's share in the README.
+     - Clean-clone .ci/run of b5536d4: 16 min 29 s wall and 107.6
+       CPU-minutes on 8 cores, with each bench's share in the README. The
+       model fit, the pn bench and the flow are not in it yet.
    * - R4
      - The tune, tail, detect and tanknoise benches repeat one RF-part
        fixture, so a change to it can miss a bench.

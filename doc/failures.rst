@@ -324,16 +324,17 @@ Each note gives what failed, its cause and the fix.
 5. Budgets of the plan not met
 ==============================
 
-These figures come from runs of the schematic at the corners named. No row
-of the specification is missed by them, and each stays as it is until the
-corners and the layout are closed.
+These figures come from runs at the corners named, of the schematic unless
+the note says otherwise. No row of the specification is missed by them.
 
-5.1 Tank amplitude and detector margin at the weakest crossing
-  With ff MOS and wcs passives at 1.08 V and 125 C the self-test decided
-  right in 20 of 20 mismatch samples with 43.8 mV or more of running
-  margin and 88.1 mV or more of disabled margin, against 100 mV each in the
-  plan (detect bench, extracted core). The strongest tank, at ss MOS with
-  bcs passives, 1.32 V and -40 C, holds the device stress at 1.416 V.
+5.1 Detector margins
+  The least margins without mismatch are 69.0 mV running and 73.7 mV
+  disabled at slow_hot (ADCW 7, VTUNE 0.1 V), and over 20 mismatch samples
+  at slow_hot and at ff MOS with wcs passives, 1.08 V and 125 C they are
+  58.5 mV or more running and 62.2 mV or more disabled, against 100 mV
+  each in the plan (detect bench, extracted core, note 2.11). Every
+  decision is right. The strongest tank, at ss MOS with bcs passives,
+  1.32 V and -40 C, holds the device stress at 1.415 V.
 
 5.2 Tank Q and loop gain at ADCW 7
   The tank Q at ADCW 7 is about 8.5 at typical and 7.7 at slow_hot against
@@ -355,5 +356,6 @@ corners and the layout are closed.
 
 5.5 Capacitance ratio
   Cmax over Cmin is 1.39 at typical on the first schematic. On the first
-  drawn core it fell to about 1.24 (item 1.10); the redrawn core and the
-  band plan of item 1.12 bring it to about 1.33 on the extracted core.
+  drawn core it fell to about 1.24 (note 1.10). The redrawn core and the
+  band plan of notes 1.12 and 1.13 bring it to about 1.33 on the extracted
+  core.

@@ -123,16 +123,27 @@ drawn core, which the sign-off tool's LVS cannot match.
 
 CI runs `.ci/run`, which installs its packages and calls `make test`.
 
-The last clean-clone run of `.ci/run` on record, of the earlier drawn
-core, took 25 min 53 s wall and 172.6 CPU-minutes on 8 cores. In the
-working-tree runs of the
-same day, `signoff run signoff/vco12.toml` took 166 CPU-minutes and
-`signoff run signoff/vco12_crossings.toml` 40, which is over the budget
-of 150 CPU-minutes for the whole of CI. The shares of the vco12 benches in
-the simulation time of that run were: tune 33%, selftest 25%, startup
-13%, detect 9%, main 6%, stress 6%, comparator 5%, and idd, tail and
-tanknoise 3% together.
+The last clean-clone run of `.ci/run` on record (commit b5536d4, empty
+HOME, 8 cores) took 16 min 29 s wall and 107.6 CPU-minutes of user time,
+against the aims of 30 minutes and 150 CPU-minutes. Its simulations took
+107.5 CPU-minutes, read from the start and end of each run's log. The
+shares of the benches in that time were:
 
+| Configuration | Bench | CPU-minutes | Share |
+|---|---|---|---|
+| vco12 | selftest, five corners | 24.3 | 22.6% |
+| vco12 | tune, five corners | 18.7 | 17.4% |
+| vco12_crossings | tune, three crossings | 10.0 | 9.3% |
+| vco12 | buffer_load fault (main, five corners) | 10.0 | 9.3% |
+| vco12 | stress | 7.3 | 6.8% |
+| vco12 | startup | 7.1 | 6.6% |
+| vco12 | comparator, 20 samples | 7.0 | 6.5% |
+| vco12 | detect, 20 samples at typical and at slow_hot | 6.9 | 6.4% |
+| vco12 | main | 6.6 | 6.1% |
+| vco12_crossings | detect, 20 samples | 3.9 | 3.6% |
+| vco12 | tail, idd and tanknoise | 3.4 | 3.2% |
+| vco12_crossings | stress | 1.5 | 1.4% |
+| vco_core | core bench and fault | 0.9 | 0.9% |
 
 `make crossings` runs the shortest bench of each block once at the crossed
 corners of `crossings/crossings.toml` (slow MOS with best-case passives and
