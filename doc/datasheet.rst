@@ -219,9 +219,11 @@ model and its phase-noise estimate are not built yet.
 
 The rows kept at the crossings of MOS against passives read as follows,
 from the second run (extracted core). The crossings are ss_bcs_hot_low
-(ss, bcs, 1.08 V, 125 C), ss_bcs_cold_high (ss, bcs, 1.32 V, -40 C) and
-ff_wcs_hot_low (ff, wcs, 1.08 V, 125 C). Both band edges keep 50 MHz or
-more beyond 11.6 and 12.4 GHz there.
+(ss, bcs, 1.08 V, 125 C), ss_bcs_cold_high (ss, bcs, 1.32 V, -40 C),
+ff_wcs_hot_low (ff, wcs, 1.08 V, 125 C) and ff_wcs_cold_high (ff, wcs,
+1.32 V, -40 C). The low edge keeps 60 MHz below 11.6 GHz. The top edge
+keeps 57 MHz above 12.4 GHz at ff_wcs_hot_low but 26 MHz at
+ff_wcs_cold_high (doc/failures.rst, 1.14).
 
 .. list-table::
    :header-rows: 1
@@ -237,8 +239,8 @@ more beyond 11.6 and 12.4 GHz there.
      - ss_bcs_hot_low
    * - crossing_tuning_high, highest frequency (ADCW 0)
      - at least 12.4 GHz
-     - 12.457 GHz
-     - ff_wcs_hot_low
+     - 12.426 GHz
+     - ff_wcs_cold_high
    * - crossing_band_order
      - 1
      - 1

@@ -162,12 +162,13 @@ run that made them.
        pair and a 20:1 tail mirror (doc/failures.rst, 1.10, 1.12 and 1.13).
      - make crossings (doc/crossings.rst) and signoff/vco12_crossings.toml,
        which keeps the tuning rows at ss/bcs 1.08 V 125 C, ss/bcs 1.32 V
-       -40 C and ff/wcs 1.08 V 125 C. Clean-clone CI run, extracted core:
-       11.540 GHz low (ss/bcs 1.08 V 125 C) and 12.457 GHz high with
-       51.0 MHz overlap (ff/wcs 1.08 V 125 C); at the locked corners
-       11.343 GHz low (fast_hot), 12.662 GHz high (slow_cold) and 56.6 MHz
-       overlap (fast_hot). The self-test masks read 255, 0 and 127 at all
-       five corners.
+       -40 C, ff/wcs 1.08 V 125 C and ff/wcs 1.32 V -40 C. Clean-clone CI
+       run, extracted core: 11.540 GHz low (ss/bcs 1.08 V 125 C), 12.426
+       GHz high (ff/wcs 1.32 V -40 C, 26 MHz of spare, doc/failures.rst
+       1.14) and 51.0 MHz overlap (ff/wcs 1.08 V 125 C). At the locked
+       corners 11.343 GHz low (fast_hot), 12.662 GHz high (slow_cold) and
+       56.6 MHz overlap (fast_hot). The self-test masks read 255, 0 and
+       127 at all five corners.
    * - 9
      - The comparator offset is not reported.
      - minor

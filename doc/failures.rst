@@ -135,6 +135,26 @@ Each note gives what failed, its cause and the fix.
   which reads 12.457 GHz high at ff/wcs and 11.541 GHz low at ss/bcs, with
   51.0 MHz least overlap at ff/wcs (tune bench, extracted core).
 
+1.14 Top band edge at ff/wcs 1.32 V -40 C
+  ``make crossings`` on the line of note 1.13 read the top edge at ff MOS
+  with wcs passives, 1.32 V and -40 C as 12.426 GHz. That meets 12.4 GHz
+  but keeps 26 MHz of spare, not 50. Two attempts, on the tune and startup
+  benches (extracted core):
+
+  - 82.7 um conductors at 6.38 um spacing (62.2 fF, 0.210 nH a side):
+    12.455 GHz there and 11.541 GHz low at ss/bcs 1.08 V 125 C, but
+    start-up at slow_hot rose from 8.21 to 9.20 ns and the least overlap
+    fell to 46.6 MHz. The smaller inductance lowers the tank's parallel
+    resistance, and the larger coupling adds strip loss at ADCW 7.
+  - 83.3 um conductors at the same inductance, with C1 cut to 12.53 um
+    sides: 12.452 GHz there and start-up 8.04 ns, but the least overlap
+    fell to 31.5 MHz at ff/wcs 1.08 V 125 C, because a smaller C1 passes
+    less of the varactor to the tank.
+
+  The line of note 1.13 stays. signoff/vco12_crossings.toml holds the
+  tuning rows at this crossing as well, so CI keeps its top edge above
+  12.4 GHz.
+
 2. Buffer, detector and comparator
 ==================================
 

@@ -72,9 +72,12 @@ built yet.
 | selftest_mismatch_slow_hot (own row), right decisions | 1 | 1 in 20 of 20 samples | slow_hot |
 
 At the crossings of signoff/vco12_crossings.toml (same run, extracted
-core) the lowest band reads 11.540 GHz at ss/bcs, 1.08 V, 125 C and the
-highest 12.457 GHz at ff/wcs, 1.08 V, 125 C, so both edges keep 50 MHz or
-more, with a least overlap of 51.0 MHz at ff/wcs. The device stress reads
+core) the lowest band reads 11.540 GHz at ss/bcs, 1.08 V, 125 C, and the
+highest 12.426 GHz at ff/wcs, 1.32 V, -40 C and 12.457 GHz at ff/wcs,
+1.08 V, 125 C, with a least overlap of 51.0 MHz at ff/wcs, 1.08 V, 125 C.
+The top edge at ff/wcs, 1.32 V, -40 C keeps 26 MHz rather than the 50 MHz
+held everywhere else, and the attempts to widen it are in
+doc/failures.rst, 1.14. The device stress reads
 1.415 V at ss/bcs, 1.32 V, -40 C, and the self-test decided right in 20 of
 20 mismatch samples at ff/wcs, 1.08 V, 125 C, with running margins of
 67.3 mV or more and disabled margins of 62.2 mV or more. The tune bench
