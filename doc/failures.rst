@@ -138,7 +138,7 @@ Each note gives what failed, its cause and the fix.
 1.14 Top band edge at ff/wcs 1.32 V -40 C
   ``make crossings`` on the line of note 1.13 read the top edge at ff MOS
   with wcs passives, 1.32 V and -40 C as 12.426 GHz. That meets 12.4 GHz
-  but keeps 26 MHz of spare, not 50. Two attempts, on the tune and startup
+  but keeps 26 MHz of spare, not 50. Attempts, on the tune and startup
   benches (extracted core):
 
   - 82.7 um conductors at 6.38 um spacing (62.2 fF, 0.210 nH a side):
@@ -150,10 +150,17 @@ Each note gives what failed, its cause and the fix.
     sides: 12.452 GHz there and start-up 8.04 ns, but the least overlap
     fell to 31.5 MHz at ff/wcs 1.08 V 125 C, because a smaller C1 passes
     less of the varactor to the tank.
+  - Varactor coupling capacitors of 44 um sides (2.9 pF) in place of
+    40 um, on the line of note 1.13: the top edge there fell by 12 MHz and
+    the low edge at ss/bcs by 18 MHz, while start-up at slow_hot fell to
+    7.77 ns and the least overlap at ff/wcs 1.08 V 125 C rose to 58.5 MHz.
 
-  The line of note 1.13 stays. signoff/vco12_crossings.toml holds the
-  tuning rows at this crossing as well, so CI keeps its top edge above
-  12.4 GHz.
+  Fixed with the 44 um coupling capacitors and 82.7 um conductors at
+  6.34 um spacing (62.2 fF per group half, 0.209 nH a side): 12.452 GHz
+  at ff/wcs 1.32 V -40 C, 11.532 GHz low at ss/bcs 1.08 V 125 C, least
+  overlap 54.2 MHz at ff/wcs 1.08 V 125 C and start-up 8.67 ns at slow_hot.
+  signoff/vco12_crossings.toml holds the tuning rows at this crossing as
+  well.
 
 2. Buffer, detector and comparator
 ==================================
@@ -222,12 +229,11 @@ Each note gives what failed, its cause and the fix.
   ADCW 7. The nominal running margin at slow_hot (ADCW 7, VTUNE 0.1 V)
   fell from 50.5 to 42.2 mV, against 99.7 mV disabled, so slow_hot became
   the corner of least margin. The divider tap moved from 0.864 to
-  0.893 VTH (25 and 3 units), which reads 69.0 mV running and 73.7 mV
+  0.893 VTH (25 and 3 units), which read 69.0 mV running and 73.7 mV
   disabled at slow_hot, and the disabled margin is least there and at
-  ff/wcs 1.08 V 125 C. In 20 mismatch samples at slow_hot the margins are
-  58.5 mV or more running and 62.2 mV or more disabled, and every decision
-  is right (detect bench, extracted core). The decision under mismatch is
-  kept there as own row selftest_mismatch_slow_hot.
+  ff/wcs 1.08 V 125 C. The line of note 1.14 takes the running margin
+  there to 63.4 mV. The decision under mismatch is kept at slow_hot as own
+  row selftest_mismatch_slow_hot.
 
 3. Sequencer and top level
 ==========================

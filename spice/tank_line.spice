@@ -2,7 +2,7 @@
 * tank_line.spice  lumped differential line with seven strip groups
 * ------------------------------------------------------------------------------
 *
-* The line is two TopMetal1 conductors, 81.3 um wide at 6.47 um spacing and
+* The line is two TopMetal1 conductors, 82.7 um wide at 6.34 um spacing and
 * 994 um long, shorted to VDD at the far end. Strips 1 um wide at 1 um
 * spacing cross under each conductor on Metal1 to Metal4, odd layers shifted
 * by 1 um. Strip columns are dealt to the seven groups in turn (71 columns
@@ -19,24 +19,24 @@
 *   Metal2 to silicon       adds TMET1 + TILD1           2.00 um   18.2 aF/um2
 *
 * Metal4 strips take half of the conductor area and Metal3 strips the other
-* half, so a group half couples 15.9 aF/um2 over 11545 um2, or 184 fF. The
+* half, so a group half couples 15.9 aF/um2 over 11743 um2, or 187 fF. The
 * line voltage rises linearly from the tap, so the coupling referred to the
-* terminals is one third of that, 61.2 fF. Metal1 and Metal2 face the
-* silicon with 26.5 aF/um2 (306 fF), but the substrate relaxes near 3 GHz
+* terminals is one third of that, 62.2 fF. Metal1 and Metal2 face the
+* silicon with 26.5 aF/um2 (311 fF), but the substrate relaxes near 3 GHz
 * and acts as a dielectric at 12 GHz. Its capacitance to the tie ring beside
 * the line, about 0.1 fF per um of line shared by seven groups (14.2 fF),
 * is in series, which leaves 13.6 fF to VSS.
 *
 * Inductance of coplanar strips, mu0 K(k) / K(k') with k = s / (s + 2w) =
-* 0.0383, is 0.425 nH/mm, or 0.422 nH differential. The series loss sets
+* 0.0369, is 0.421 nH/mm, or 0.419 nH differential. The series loss sets
 * Q = 12 at 12 GHz. The self capacitance of the conductors is about
 * 0.02 fF/um, and their mutual capacitance, which goes as 1 / L' at the
-* same dielectric, 0.0277 fF/um. Both are referred to the terminals in the
+* same dielectric, 0.0279 fF/um. Both are referred to the terminals in the
 * same way.
 *
-* The conductors are 81.3 um wide so that each strip group couples more,
+* The conductors are 82.7 um wide so that each strip group couples more,
 * because the band step grows as the square of that coupling while the
-* switch capacitance stays put. The 6.47 um gap sets the inductance that
+* switch capacitance stays put. The 6.34 um gap sets the inductance that
 * centres the bands on the drawn core, whose wiring adds fixed capacitance
 * at the tank and source nodes.
 
@@ -45,8 +45,8 @@
 + params: inoise=-1 nstep=2p
 
 * ------------------------------------------------------------------ line
-.param lhalf = 0.2110n
-.param rhalf = 1.326
+.param lhalf = 0.2094n
+.param rhalf = 1.316
 
 L1      TP      LP      {lhalf}
 R1      LP      VDD     {rhalf}
@@ -72,13 +72,13 @@ Xself2  TN      VSS     cparasitic  c=6.6f
 Xmutual TP      TN      cparasitic  c=9.2f
 
 * ------------------------------------------------------------------ strips, P half
-Xc1p    TP      S1P     cparasitic  c=61.2f
-Xc2p    TP      S2P     cparasitic  c=61.2f
-Xc3p    TP      S3P     cparasitic  c=61.2f
-Xc4p    TP      S4P     cparasitic  c=61.2f
-Xc5p    TP      S5P     cparasitic  c=61.2f
-Xc6p    TP      S6P     cparasitic  c=61.2f
-Xc7p    TP      S7P     cparasitic  c=61.2f
+Xc1p    TP      S1P     cparasitic  c=62.2f
+Xc2p    TP      S2P     cparasitic  c=62.2f
+Xc3p    TP      S3P     cparasitic  c=62.2f
+Xc4p    TP      S4P     cparasitic  c=62.2f
+Xc5p    TP      S5P     cparasitic  c=62.2f
+Xc6p    TP      S6P     cparasitic  c=62.2f
+Xc7p    TP      S7P     cparasitic  c=62.2f
 
 Xs1p    S1P     VSS     cparasitic  c=13.6f
 Xs2p    S2P     VSS     cparasitic  c=13.6f
@@ -89,13 +89,13 @@ Xs6p    S6P     VSS     cparasitic  c=13.6f
 Xs7p    S7P     VSS     cparasitic  c=13.6f
 
 * ------------------------------------------------------------------ strips, N half
-Xc1n    TN      S1N     cparasitic  c=61.2f
-Xc2n    TN      S2N     cparasitic  c=61.2f
-Xc3n    TN      S3N     cparasitic  c=61.2f
-Xc4n    TN      S4N     cparasitic  c=61.2f
-Xc5n    TN      S5N     cparasitic  c=61.2f
-Xc6n    TN      S6N     cparasitic  c=61.2f
-Xc7n    TN      S7N     cparasitic  c=61.2f
+Xc1n    TN      S1N     cparasitic  c=62.2f
+Xc2n    TN      S2N     cparasitic  c=62.2f
+Xc3n    TN      S3N     cparasitic  c=62.2f
+Xc4n    TN      S4N     cparasitic  c=62.2f
+Xc5n    TN      S5N     cparasitic  c=62.2f
+Xc6n    TN      S6N     cparasitic  c=62.2f
+Xc7n    TN      S7N     cparasitic  c=62.2f
 
 Xs1n    S1N     VSS     cparasitic  c=13.6f
 Xs2n    S2N     VSS     cparasitic  c=13.6f

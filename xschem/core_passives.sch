@@ -41,11 +41,11 @@ C {sg13g2_pr/cap_cmim.sym} 300 -450 0 0 {name=C1B model=cap_cmim w=12.9u l=12.9u
 C {devices/lab_pin.sym} 300 -480 0 1 {name=l3 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} 300 -420 0 1 {name=l4 sig_type=std_logic lab=SN}
 T {C1 of M2} 330 -455 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 -450 0 0 {name=CCA model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -450 0 0 {name=CCA model=cap_cmim w=44u l=44u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -480 0 1 {name=l5 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} 700 -420 0 1 {name=l6 sig_type=std_logic lab=VGP}
-T {2.4 pF, twice the largest varactor} 730 -455 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 -450 0 0 {name=CCB model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+T {2.9 pF, about 2.4 times the largest varactor} 730 -455 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 -450 0 0 {name=CCB model=cap_cmim w=44u l=44u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -480 0 1 {name=l7 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 1100 -420 0 1 {name=l8 sig_type=std_logic lab=VGN}
 T {matches CCA} 1130 -455 0 0 0.2 0.2 {}
