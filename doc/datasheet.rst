@@ -82,15 +82,16 @@ The macro has the pins below. Logic levels are VSS and VDD.
 ==============
 
 The figures of this section come from the sign-off runs of a clean-clone
-``.ci/run`` on 2026-12-23 (``signoff run signoff/vco12.toml`` and
-``signoff run signoff/vco12_crossings.toml``). The first covers the five
-corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold and
-slow_hot (ss, wcs passives, 1.08 V), fast_cold and fast_hot (ff, bcs
-passives, 1.32 V). Each figure is the worst over the corners that its row
-covers, at the corner named. Every bench simulates the core as extracted
-from its layout, with the other blocks as schematics, and the comparator
-bench holds the comparator and a detector replica alone. The Verilog-A
-model and its phase-noise estimate are not built yet.
+``.ci/run`` of commit 7014e61 on 2026-12-23 (``signoff run
+signoff/vco12.toml`` and ``signoff run signoff/vco12_crossings.toml``).
+The first covers the five corners of the specification: typical (tt,
+1.2 V, 27 C), slow_cold and slow_hot (ss, wcs passives, 1.08 V),
+fast_cold and fast_hot (ff, bcs passives, 1.32 V). Each figure is the
+worst over the corners that its row covers, at the corner named. Every
+bench simulates the core as extracted from its layout, with the other
+blocks as schematics, and the comparator bench holds the comparator and a
+detector replica alone. The Verilog-A model and its phase-noise estimate
+are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -103,12 +104,12 @@ model and its phase-noise estimate are not built yet.
      - Source
    * - tuning_low, lowest frequency (ADCW 7)
      - at most 11.6 GHz
-     - 11.343 GHz
+     - 11.333 GHz
      - fast_hot
      - extracted, tune bench
    * - tuning_high, highest frequency (ADCW 0)
      - at least 12.4 GHz
-     - 12.662 GHz
+     - 12.691 GHz
      - slow_cold
      - extracted, tune bench
    * - band_order, frequency rises as ADCW falls
@@ -118,22 +119,22 @@ model and its phase-noise estimate are not built yet.
      - extracted, tune bench
    * - band_overlap, least adjacent overlap
      - at least 40 MHz
-     - 56.6 MHz
+     - 59.0 MHz
      - fast_hot
      - extracted, tune bench
    * - swing, least output swing into 40 fF
      - at least 300 mVpp
-     - 403.4 mVpp
+     - 392.6 mVpp
      - slow_hot
      - extracted, tune bench
    * - startup, EN to 90% amplitude
      - at most 10 ns
-     - 8.21 ns
+     - 8.67 ns
      - slow_hot
      - extracted, startup bench
    * - supply_current
      - at most 14 mA
-     - 6.87 mA
+     - 6.86 mA
      - typical
      - extracted, idd bench
    * - selftest_running, mask
@@ -153,17 +154,17 @@ model and its phase-noise estimate are not built yet.
      - extracted, detect bench
    * - function_typical, frequency at ADCW 3, VTUNE 0.55 V
      - 11.6 to 12.4 GHz
-     - 11.848 GHz
+     - 11.867 GHz
      - typical
      - extracted, main bench
    * - function_corners, swing at ADCW 3, VTUNE 0.55 V
      - at least 300 mVpp
-     - 605.9 mVpp
+     - 599.9 mVpp
      - slow_hot
      - extracted, main bench
    * - tail_headroom, at 1.08 V and -40 C
      - at least 0 mV
-     - 108.5 mV
+     - 110.2 mV
      - slow_cold
      - extracted, tail bench
    * - device_stress, at 1.32 V
@@ -198,7 +199,7 @@ model and its phase-noise estimate are not built yet.
      - OpenROAD
    * - startup_noise (own row), noise source over .noise
      - at most 1
-     - 0.889
+     - 0.887
      - fast_cold
      - extracted, tanknoise bench
    * - selftest_dead_top (own row), mask stopped at code 7
@@ -221,9 +222,8 @@ The rows kept at the crossings of MOS against passives read as follows,
 from the second run (extracted core). The crossings are ss_bcs_hot_low
 (ss, bcs, 1.08 V, 125 C), ss_bcs_cold_high (ss, bcs, 1.32 V, -40 C),
 ff_wcs_hot_low (ff, wcs, 1.08 V, 125 C) and ff_wcs_cold_high (ff, wcs,
-1.32 V, -40 C). The low edge keeps 60 MHz below 11.6 GHz. The top edge
-keeps 57 MHz above 12.4 GHz at ff_wcs_hot_low but 26 MHz at
-ff_wcs_cold_high (doc/failures.rst, 1.14).
+1.32 V, -40 C). Both band edges keep 50 MHz or more beyond 11.6 and
+12.4 GHz there.
 
 .. list-table::
    :header-rows: 1
@@ -235,11 +235,11 @@ ff_wcs_cold_high (doc/failures.rst, 1.14).
      - Crossing
    * - crossing_tuning_low, lowest frequency (ADCW 7)
      - at most 11.6 GHz
-     - 11.540 GHz
+     - 11.532 GHz
      - ss_bcs_hot_low
    * - crossing_tuning_high, highest frequency (ADCW 0)
      - at least 12.4 GHz
-     - 12.426 GHz
+     - 12.452 GHz
      - ff_wcs_cold_high
    * - crossing_band_order
      - 1
@@ -247,11 +247,11 @@ ff_wcs_cold_high (doc/failures.rst, 1.14).
      - every crossing
    * - crossing_band_overlap, least adjacent overlap
      - at least 40 MHz
-     - 51.0 MHz
+     - 54.2 MHz
      - ff_wcs_hot_low
    * - crossing_swing, least output swing
      - at least 300 mVpp
-     - 467.4 mVpp
+     - 463.6 mVpp
      - ff_wcs_hot_low
    * - crossing_stress, strongest tank
      - at most 1.5 V
@@ -275,43 +275,43 @@ the band with the next higher code.
      - Top (GHz)
      - Overlap with next (MHz)
    * - 0
-     - 12.422
-     - 12.775
-     - 127.8
+     - 12.440
+     - 12.802
+     - 131.9
    * - 1
-     - 12.210
-     - 12.550
-     - 120.6
+     - 12.223
+     - 12.571
+     - 124.4
    * - 2
-     - 12.002
-     - 12.330
-     - 115.7
+     - 12.011
+     - 12.347
+     - 119.4
    * - 3
-     - 11.801
-     - 12.118
-     - 111.6
+     - 11.806
+     - 12.130
+     - 115.3
    * - 4
-     - 11.608
-     - 11.913
-     - 108.1
+     - 11.609
+     - 11.921
+     - 111.9
    * - 5
-     - 11.421
-     - 11.716
-     - 105.2
+     - 11.418
+     - 11.720
+     - 109.1
    * - 6
-     - 11.241
-     - 11.526
-     - 111.7
+     - 11.235
+     - 11.527
+     - 115.7
    * - 7
-     - 11.076
-     - 11.353
+     - 11.067
+     - 11.351
      -  
 
 The detector margins without mismatch at ADCW 7 and VTUNE 0.1 V are given
 below, from single ``signoff sim signoff/vco12.toml detect --samples 0``
-runs (extracted core). The disabled margin does not depend on the MOS
-corner, so it is least at 1.08 V and 125 C, at slow_hot and at
-ff_wcs_hot_low alike.
+runs of the same commit (extracted core). The disabled margin does not
+depend on the MOS corner, so it is least at 1.08 V and 125 C, at slow_hot
+and at ff_wcs_hot_low alike.
 
 .. list-table::
    :header-rows: 1
@@ -321,27 +321,28 @@ ff_wcs_hot_low alike.
      - Running margin (mV)
      - Disabled margin (mV)
    * - typical
-     - 172.1
+     - 170.0
      - 79.1
    * - slow_hot
-     - 69.0
+     - 63.4
      - 73.7
    * - fast_cold
-     - 219.5
+     - 217.6
      - 82.0
 
-Over the 20 mismatch samples of the detect bench in the same CI run, the
-running margin is 165.2 mV or more at typical, 58.5 mV or more at slow_hot
-and 67.3 mV or more at ff_wcs_hot_low, and the disabled margin is 70.6 mV
-or more at typical and 62.2 mV or more at slow_hot and ff_wcs_hot_low.
-Every decision is right. The own rows selftest_mismatch_slow_hot and
-selftest_mismatch_crossing hold these decisions.
+Over the 20 mismatch samples of the detect bench in the CI run, the
+running margin is 163.1 mV or more at typical, 52.5 mV or more at
+slow_hot and 65.6 mV or more at ff_wcs_hot_low, and the disabled margin
+is 70.6 mV or more at typical and 62.2 mV or more at slow_hot and
+ff_wcs_hot_low. Every decision is right. The own rows
+selftest_mismatch_slow_hot and selftest_mismatch_crossing hold these
+decisions.
 
 The input-referred offset of the comparator over its 20 mismatch samples
 has a mean of 0.78 mV and a sigma of 3.48 mV (comparator bench, same CI
 run). The own row comparator_offset holds the mean plus 3 sigma, 11.2 mV,
 at 25 mV or less, so that with three sigma of the detector's own margin
-spread at slow_hot (22.5 mV) it fits within the least margin of 69.0 mV.
+spread at slow_hot (23.1 mV) it fits within the least margin of 63.4 mV.
 
 4. Self-test
 ============
@@ -395,7 +396,7 @@ size is noted beside the device in the schematic.
        8 um / 0.5 um, 20 units a tail; enable switches 80 um / 0.13 um;
        strip switches 28 um / 0.13 um
    * - core_passives
-     - C1 0.255 pF and varactor coupling 2.4 pF (cap_cmim); VTUNE feeds
+     - C1 0.255 pF and varactor coupling 2.9 pF (cap_cmim); VTUNE feeds
        1.6 kohm, well feeds 10 kohm and strip returns 36 kohm (rppd)
    * - cml_buffer
      - coupling 19 fF, pair 12 um / 0.13 um, rppd loads 243 ohm, 30
@@ -409,7 +410,7 @@ size is noted beside the device in the schematic.
        TEST, NOR SR latch behind inverter-pair buffers
 
 The tank line (spice/tank_line.spice) is a lumped model outside the drawn
-core. Its strip coupling of 61.2 fF per group half comes from the
+core. Its strip coupling of 62.2 fF per group half comes from the
 TopMetal1 conductors over the Metal4 and Metal3 strips, with the oxide
 thicknesses of the SG13G2 Process Specification (sections 1.1 and 2.16),
 referred to the terminals by the linear voltage along the shorted line.
@@ -580,7 +581,7 @@ the tail headroom at 1.08 V and -40 C on the extracted core. The core
 bench runs it with the tank line, core_passives, the buffer and the
 detector around the core, at ADCW 7 and VTUNE 0.1 V. The table gives the
 figures of ``signoff run signoff/vco_core.toml`` in the clean-clone CI run
-of b5536d4, from the extracted layout.
+of 7014e61, from the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -590,13 +591,13 @@ of b5536d4, from the extracted layout.
      - Headroom (mV)
      - Limit (mV)
    * - typical
-     - 146.5
+     - 148.3
      - at least 0
    * - slow_cold, slow_hot
-     - 108.4
+     - 110.1
      - at least 0
    * - fast_cold, fast_hot
-     - 191.2
+     - 193.0
      - at least 0
 
 The headroom is less than on the first drawn core (161.3 mV at slow_cold),
@@ -609,7 +610,7 @@ instead of 1.7 mA.
 The drawn core lowers every band. The table compares the tune bench at
 the typical corner on the schematic core
 (``signoff sim signoff/vco12.toml tune --corner typical --schematic``) and
-on the extracted core (clean-clone CI run of b5536d4), both with the band
+on the extracted core (clean-clone CI run of 7014e61), both with the band
 plan that is centred on the extraction. The schematic core carries no wire
 loads inside the core.
 
@@ -621,17 +622,17 @@ loads inside the core.
      - Schematic core
      - Extracted core
    * - tuning_low (ADCW 7, VTUNE 1.0 V)
-     - 11.567 GHz
-     - 11.076 GHz
+     - 11.552 GHz
+     - 11.067 GHz
    * - tuning_high (ADCW 0, VTUNE 0.1 V)
-     - 14.134 GHz
-     - 12.775 GHz
+     - 14.160 GHz
+     - 12.802 GHz
    * - band_overlap
-     - 277.2 MHz
-     - 105.2 MHz
+     - 281.3 MHz
+     - 109.1 MHz
    * - swing
-     - 662.3 mVpp
-     - 710.2 mVpp
+     - 659.2 mVpp
+     - 706.8 mVpp
 
 7. Verification
 ===============

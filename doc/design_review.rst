@@ -32,7 +32,7 @@ the datasheet (extracted core).
        mid-point, ring at VDD. A of 0.62 V or less at fast_cold.
      - Row device_stress (stress bench, every terminal of every kit device
        at 1.32 V): met, 1.433 V worst (slow_cold, clean-clone CI run of
-       b5536d4, extracted core). LVS of the drawn core with its isolbox
+       7014e61, extracted core). LVS of the drawn core with its isolbox
        stands as tool row vco_core:lvs:vco_core, and make isolbox matches
        the isolbox.
    * - 2
@@ -43,7 +43,7 @@ the datasheet (extracted core).
        an equal-unit rppd divider (25 and 3 units), replica base at VTH.
      - Rows device_stress, selftest_running and selftest_disabled at every
        corner: met, masks 255 and 0 at every corner and stress 1.433 V
-       (clean-clone CI run of b5536d4, extracted core).
+       (clean-clone CI run of 7014e61, extracted core).
    * - 3
      - Detector margin ignores peak rectification and coupling loss:
        DET - REF of 38 to 79 mV at A = 0.35 V and k = 0.73.
@@ -52,13 +52,13 @@ the datasheet (extracted core).
        margins 100 mV or more at the comparator inputs.
      - Detect bench, 20 mismatch samples at ADCW 7 (row
        selftest_mismatch), both margins printed in mV: met in 20 of 20
-       samples at typical (165.2 mV or more running, 70.6 mV or more
+       samples at typical (163.1 mV or more running, 70.6 mV or more
        disabled), and at slow_hot and ff/wcs 1.08 V 125 C (own rows
        selftest_mismatch_slow_hot and selftest_mismatch_crossing), with
-       58.5 mV or more running and 62.2 mV or more disabled (clean-clone
-       CI run of b5536d4, extracted core). The 100 mV of the fix is not
+       52.5 mV or more running and 62.2 mV or more disabled (clean-clone
+       CI run of 7014e61, extracted core). The 100 mV of the fix is not
        held on the extracted core: without mismatch the least margins are
-       69.0 mV running and 73.7 mV disabled at slow_hot
+       63.4 mV running and 73.7 mV disabled at slow_hot
        (doc/failures.rst, 2.11). The comparator offset is 11.2 mV at 3
        sigma (own row comparator_offset).
    * - 4
@@ -73,17 +73,17 @@ the datasheet (extracted core).
      - major
      - NBIAS stays biased, EN closes a series switch in each core and
        buffer tail.
-     - Row startup at every corner: met, 8.21 ns worst (slow_hot). Row
-       tail_headroom at 1.08 V and -40 C: met, 108.5 mV worst (slow_cold).
-       Both from the clean-clone CI run of b5536d4, extracted core.
+     - Row startup at every corner: met, 8.67 ns worst (slow_hot). Row
+       tail_headroom at 1.08 V and -40 C: met, 110.2 mV worst (slow_cold).
+       Both from the clean-clone CI run of 7014e61, extracted core.
    * - 6
      - A varactor span of 1.6 band steps leaves 33 MHz of overlap at the
        low codes after a 25% drift.
      - major
      - Span of 1.75 steps or more at ADCW 6 to 7 (2.1 steps at typical).
      - Row band_overlap at every corner, and the tune bench prints each
-       adjacent overlap: met, 56.6 MHz worst (fast_hot), and 51.0 MHz at
-       ff/wcs 1.08 V 125 C (clean-clone CI run of b5536d4, extracted
+       adjacent overlap: met, 59.0 MHz worst (fast_hot), and 54.2 MHz at
+       ff/wcs 1.08 V 125 C (clean-clone CI run of 7014e61, extracted
        core).
    * - 7
      - Tune and detect benches without the next stage's load read 40 to
@@ -92,8 +92,8 @@ the datasheet (extracted core).
      - The tune bench holds the whole RF part (buffer with 40 fF per side,
        detector with its VTH bias, comparator); the detect bench holds the
        buffer and its loads.
-     - Tuning rows at every corner: met, 11.343 GHz low (fast_hot) and
-       12.662 GHz high (slow_cold) (clean-clone CI run of b5536d4,
+     - Tuning rows at every corner: met, 11.333 GHz low (fast_hot) and
+       12.691 GHz high (slow_cold) (clean-clone CI run of 7014e61,
        extracted core). Model agreement: the model is not built yet
        (pending model_agreement).
 
@@ -157,17 +157,17 @@ run that made them.
        11.769 GHz low with ss MOS and bcs passives at 1.08 V and 125 C.
      - major
      - A core redrawn with less coupling at its tank, source and tail
-       nodes, 81.3 um line conductors at 6.47 um spacing (61.2 fF per group
-       half), 0.255 pF C1, 184 um varactors, 80 um enable switches, a 96 um
-       pair and a 20:1 tail mirror (doc/failures.rst, 1.10, 1.12 and 1.13).
+       nodes, 82.7 um line conductors at 6.34 um spacing (62.2 fF per group
+       half), 0.255 pF C1, 2.9 pF varactor coupling, 184 um varactors,
+       80 um enable switches, a 96 um pair and a 20:1 tail mirror
+       (doc/failures.rst, 1.10 and 1.12 to 1.14).
      - make crossings (doc/crossings.rst) and signoff/vco12_crossings.toml,
        which keeps the tuning rows at ss/bcs 1.08 V 125 C, ss/bcs 1.32 V
        -40 C, ff/wcs 1.08 V 125 C and ff/wcs 1.32 V -40 C. Clean-clone CI
-       run, extracted core: 11.540 GHz low (ss/bcs 1.08 V 125 C), 12.426
-       GHz high (ff/wcs 1.32 V -40 C, 26 MHz of spare, doc/failures.rst
-       1.14) and 51.0 MHz overlap (ff/wcs 1.08 V 125 C). At the locked
-       corners 11.343 GHz low (fast_hot), 12.662 GHz high (slow_cold) and
-       56.6 MHz overlap (fast_hot). The self-test masks read 255, 0 and
+       run, extracted core: 11.532 GHz low (ss/bcs 1.08 V 125 C), 12.452
+       GHz high (ff/wcs 1.32 V -40 C) and 54.2 MHz overlap (ff/wcs 1.08 V
+       125 C). At the locked corners 11.333 GHz low (fast_hot), 12.691 GHz
+       high (slow_cold) and 59.0 MHz overlap (fast_hot). The self-test masks read 255, 0 and
        127 at all five corners.
    * - 9
      - The comparator offset is not reported.
@@ -184,11 +184,12 @@ run that made them.
      - On the extracted core with the widened line the least running
        margin moved to slow_hot (42.2 mV nominal at ADCW 7, VTUNE 0.1 V).
        The detector divider tap moved from 0.864 to 0.893 VTH, which gives
-       69.0 mV running and 73.7 mV disabled there (doc/failures.rst, 2.11).
+       69.0 mV running and 73.7 mV disabled there, and 63.4 mV running
+       on the final line (doc/failures.rst, 2.11).
      - Own rows selftest_mismatch_slow_hot (20 samples at slow_hot) and
        selftest_mismatch_crossing (20 samples at ff/wcs 1.08 V 125 C, in
        signoff/vco12_crossings.toml): right in 20 of 20 at both, with
-       margins of 58.5 mV or more running and 62.2 mV or more disabled.
+       margins of 52.5 mV or more running and 62.2 mV or more disabled.
        Stress held at the strongest crossing by own row crossing_stress
        (1.415 V, extracted core).
    * - 11
@@ -198,7 +199,7 @@ run that made them.
        CPU-minutes a corner, both with trapezoidal steps. Self-test bench
        that enables the core only around each decision, 4.7 to 5.8
        CPU-minutes a corner (doc/failures.rst, 3.8 to 3.10).
-     - Clean-clone .ci/run of b5536d4: 16 min 29 s wall and 107.6
+     - Clean-clone .ci/run of 7014e61: 13 min 50 s wall and 93.0
        CPU-minutes on 8 cores, with each bench's share in the README. The
        model fit, the pn bench and the flow are not in it yet.
    * - R4

@@ -354,10 +354,10 @@ These figures come from runs at the corners named, of the schematic unless
 the note says otherwise. No row of the specification is missed by them.
 
 5.1 Detector margins
-  The least margins without mismatch are 69.0 mV running and 73.7 mV
+  The least margins without mismatch are 63.4 mV running and 73.7 mV
   disabled at slow_hot (ADCW 7, VTUNE 0.1 V), and over 20 mismatch samples
   at slow_hot and at ff MOS with wcs passives, 1.08 V and 125 C they are
-  58.5 mV or more running and 62.2 mV or more disabled, against 100 mV
+  52.5 mV or more running and 62.2 mV or more disabled, against 100 mV
   each in the plan (detect bench, extracted core, note 2.11). Every
   decision is right. The strongest tank, at ss MOS with bcs passives,
   1.32 V and -40 C, holds the device stress at 1.415 V.

@@ -47,47 +47,44 @@ built yet.
 
 | Row | Limit | Worst, extracted core | Corner |
 |---|---|---|---|
-| tuning_low, lowest frequency (ADCW 7) | at most 11.6 GHz | 11.343 GHz | fast_hot |
-| tuning_high, highest frequency (ADCW 0) | at least 12.4 GHz | 12.662 GHz | slow_cold |
+| tuning_low, lowest frequency (ADCW 7) | at most 11.6 GHz | 11.333 GHz | fast_hot |
+| tuning_high, highest frequency (ADCW 0) | at least 12.4 GHz | 12.691 GHz | slow_cold |
 | band_order, frequency rises as ADCW falls | 1 | 1 | every corner |
-| band_overlap, least adjacent overlap | at least 40 MHz | 56.6 MHz | fast_hot |
-| swing, least output swing into 40 fF | at least 300 mVpp | 403.5 mVpp | slow_hot |
-| startup, EN to 90% amplitude | at most 10 ns | 8.21 ns | slow_hot |
-| supply_current | at most 14 mA | 6.87 mA | typical |
+| band_overlap, least adjacent overlap | at least 40 MHz | 59.0 MHz | fast_hot |
+| swing, least output swing into 40 fF | at least 300 mVpp | 392.6 mVpp | slow_hot |
+| startup, EN to 90% amplitude | at most 10 ns | 8.67 ns | slow_hot |
+| supply_current | at most 14 mA | 6.86 mA | typical |
 | selftest_running, mask | 255 | 255 | every corner |
 | selftest_disabled, mask | 0 | 0 | every corner |
 | selftest_mismatch, right decisions | 1 | 1 in 20 of 20 samples | typical |
-| function_typical, frequency at ADCW 3, VTUNE 0.55 V | 11.6 to 12.4 GHz | 11.848 GHz | typical |
-| function_corners, swing at ADCW 3, VTUNE 0.55 V | at least 300 mVpp | 605.9 mVpp | slow_hot |
-| tail_headroom, at 1.08 V and -40 C | at least 0 mV | 108.5 mV | slow_cold |
+| function_typical, frequency at ADCW 3, VTUNE 0.55 V | 11.6 to 12.4 GHz | 11.867 GHz | typical |
+| function_corners, swing at ADCW 3, VTUNE 0.55 V | at least 300 mVpp | 599.9 mVpp | slow_hot |
+| tail_headroom, at 1.08 V and -40 C | at least 0 mV | 110.2 mV | slow_cold |
 | device_stress, at 1.32 V | at most 1.5 V | 1.433 V | slow_cold |
 | model_agreement | at most 1% | not built yet | |
 | phase_noise | at most -95 dBc/Hz | not built yet | typical |
 | phase_noise_stretch (stretch) | at most -100 dBc/Hz | not built yet | typical |
 | logic_bench, logic_reset | 0 | not built yet | |
 | flow_routing and the four slack rows | 0 violations, no negative slack | not built yet | |
-| startup_noise (own row), noise source over .noise | at most 1 | 0.889 | fast_cold |
+| startup_noise (own row), noise source over .noise | at most 1 | 0.887 | fast_cold |
 | selftest_dead_top (own row), mask stopped at code 7 | 127 | 127 | every corner |
 | comparator_offset (own row), 3 sigma of 20 samples | at most 25 mV | 11.2 mV | typical |
 | selftest_mismatch_slow_hot (own row), right decisions | 1 | 1 in 20 of 20 samples | slow_hot |
 
 At the crossings of signoff/vco12_crossings.toml (same run, extracted
-core) the lowest band reads 11.540 GHz at ss/bcs, 1.08 V, 125 C, and the
-highest 12.426 GHz at ff/wcs, 1.32 V, -40 C and 12.457 GHz at ff/wcs,
-1.08 V, 125 C, with a least overlap of 51.0 MHz at ff/wcs, 1.08 V, 125 C.
-The top edge at ff/wcs, 1.32 V, -40 C keeps 26 MHz rather than the 50 MHz
-held everywhere else, and the attempts to widen it are in
-doc/failures.rst, 1.14. The device stress reads
-1.415 V at ss/bcs, 1.32 V, -40 C, and the self-test decided right in 20 of
-20 mismatch samples at ff/wcs, 1.08 V, 125 C, with running margins of
-67.3 mV or more and disabled margins of 62.2 mV or more. The tune bench
-lets the varactor gates settle before it measures (doc/failures.rst, 3.10),
-so its edges lie within 3 MHz of 40 ns runs.
+core) the lowest band reads 11.532 GHz at ss/bcs, 1.08 V, 125 C, and the
+highest 12.452 GHz at ff/wcs, 1.32 V, -40 C, so both edges keep 50 MHz or
+more. The least overlap is 54.2 MHz at ff/wcs, 1.08 V, 125 C. The device
+stress reads 1.415 V at ss/bcs, 1.32 V, -40 C, and the self-test decided
+right in 20 of 20 mismatch samples at ff/wcs, 1.08 V, 125 C, with running
+margins of 65.6 mV or more and disabled margins of 62.2 mV or more. The
+tune bench lets the varactor gates settle before it measures
+(doc/failures.rst, 3.10), so its edges lie within 3 MHz of 40 ns runs.
 
 The configuration signoff/vco12_crossings.toml holds the tuning, swing,
 stress and self-test rows at the crossings where the first band plan
 missed, and signoff/vco_core.toml the drawn core alone (DRC, extraction and
-tail_headroom on the core bench, 108.4 mV at slow_cold). Their figures are
+tail_headroom on the core bench, 110.1 mV at slow_cold). Their figures are
 in the datasheet.
 
 Rows that are not met, and parts that are not built yet, are listed in
@@ -126,27 +123,27 @@ drawn core, which the sign-off tool's LVS cannot match.
 
 CI runs `.ci/run`, which installs its packages and calls `make test`.
 
-The last clean-clone run of `.ci/run` on record (commit b5536d4, empty
-HOME, 8 cores) took 16 min 29 s wall and 107.6 CPU-minutes of user time,
+The last clean-clone run of `.ci/run` on record (commit 7014e61, empty
+HOME, 8 cores) took 13 min 50 s wall and 93.0 CPU-minutes of user time,
 against the aims of 30 minutes and 150 CPU-minutes. Its simulations took
-107.5 CPU-minutes, read from the start and end of each run's log. The
+92.9 CPU-minutes, read from the start and end of each run's log. The
 shares of the benches in that time were:
 
 | Configuration | Bench | CPU-minutes | Share |
 |---|---|---|---|
-| vco12 | selftest, five corners | 24.3 | 22.6% |
-| vco12 | tune, five corners | 18.7 | 17.4% |
-| vco12_crossings | tune, three crossings | 10.0 | 9.3% |
-| vco12 | buffer_load fault (main, five corners) | 10.0 | 9.3% |
-| vco12 | stress | 7.3 | 6.8% |
-| vco12 | startup | 7.1 | 6.6% |
-| vco12 | comparator, 20 samples | 7.0 | 6.5% |
-| vco12 | detect, 20 samples at typical and at slow_hot | 6.9 | 6.4% |
-| vco12 | main | 6.6 | 6.1% |
-| vco12_crossings | detect, 20 samples | 3.9 | 3.6% |
-| vco12 | tail, idd and tanknoise | 3.4 | 3.2% |
-| vco12_crossings | stress | 1.5 | 1.4% |
-| vco_core | core bench and fault | 0.9 | 0.9% |
+| vco12 | selftest, five corners | 21.6 | 23.2% |
+| vco12 | tune, five corners | 14.7 | 15.8% |
+| vco12_crossings | tune, four crossings | 12.3 | 13.2% |
+| vco12 | buffer_load fault (main, five corners) | 7.4 | 8.0% |
+| vco12 | main | 6.2 | 6.7% |
+| vco12 | detect, 20 samples at typical and at slow_hot | 6.1 | 6.6% |
+| vco12 | stress | 5.6 | 6.0% |
+| vco12 | comparator, 20 samples | 5.4 | 5.8% |
+| vco12 | startup | 5.2 | 5.6% |
+| vco12_crossings | detect, 20 samples | 3.3 | 3.5% |
+| vco12 | tail, idd and tanknoise | 3.0 | 3.2% |
+| vco12_crossings | stress | 1.2 | 1.3% |
+| vco_core | core bench and fault | 0.8 | 0.9% |
 
 `make crossings` runs the shortest bench of each block once at the crossed
 corners of `crossings/crossings.toml` (slow MOS with best-case passives and
