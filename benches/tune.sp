@@ -27,12 +27,11 @@ let amplitude = vector(16)*0 - 1
 * ------------------------------------------------------------------ sweep
 foreach end 0 1
   if $end = 0
-    alterparam vtune = 0.1
     let level = 0.1
   else
-    alterparam vtune = 1.0
     let level = 1.0
   end
+  alterparam vtune = $&level
   let code = 0
   while code < 8
     alterparam code = $&code
