@@ -208,3 +208,13 @@ run that made them.
      - minor
      - One fixture, benches/rf_part.spice, included by all four.
      - Every bench that uses it runs in each sign-off run.
+   * - R5
+     - The tail and core benches still read the running tail drain as the
+       tune bench once did, with the tank noise source on and Gear steps
+       cut at 2 ps, which damp the tank (doc/failures.rst, 2.10 and 3.10).
+       A larger amplitude would lower the tail drain minimum.
+     - minor
+     - None at this stop, because the effect is within 1 mV.
+     - A copy of the tail bench with the source off and trapezoidal 0.5 ps
+       steps read 109.2 mV at slow_cold, against 110.2 mV from the tail
+       bench (``signoff sim``, extracted core, outside the project).
