@@ -22,8 +22,9 @@ set failures 0
 # the isolbox of the drawn core, which signoff's LVS cannot match
 if {[run tclsh scripts/isolbox.tcl]} { incr failures }
 
+# limits and cell lists are parts that the configurations include
 foreach config [lsort [glob signoff/*.toml]] {
-    if {[string match *.limits.toml $config]} { continue }
+    if {[string match *.limits.toml $config] || [string match *.cells.toml $config]} { continue }
     if {[run signoff run $config]} { incr failures }
 }
 
