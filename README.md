@@ -145,11 +145,14 @@ shares of the benches in that time were:
 | vco12_crossings | stress | 1.2 | 1.3% |
 | vco_core | core bench and fault | 0.8 | 0.9% |
 
-`make crossings` runs the shortest bench of each block once at the crossed
-corners of `crossings/crossings.toml` (slow MOS with best-case passives and
-the reverse, at the supply and temperature ends), outside CI, and writes
-[doc/crossings.rst](doc/crossings.rst). It runs four benches at a time, or
-`CROSSINGS_JOBS` of them.
+`make crossings` runs `signoff run crossings/crossings.toml` outside CI.
+That configuration includes signoff/vco12_crossings.toml and adds the
+other crossed corners (slow MOS with best-case passives and the reverse,
+at the supply and temperature ends), with the shortest bench of each block.
+The sign-off tool judges every row, and the target copies its table and
+values to [doc/crossings.md](doc/crossings.md) and
+[doc/crossings.csv](doc/crossings.csv), each headed by the commit and the
+date of the run. It gives the tool four cores, or `CROSSINGS_CORES`.
 
 ## Layout of the repository
 
@@ -161,7 +164,7 @@ the reverse, at the supply and temperature ends), outside CI, and writes
 | rtl/ | self-test sequencer and its d_cosim wrapper |
 | benches/ | ngspice decks |
 | scripts/ | Tcl scripts behind the make targets, the stress measurement and the isolbox check |
-| signoff/ | configuration, locked limits, pending list |
-| crossings/ | configuration of the crossed corners |
+| signoff/ | configurations, cell list, locked limits, pending list |
+| crossings/ | configuration of every crossed corner |
 | doc/ | datasheet, design review, design failure notes |
 | tests/ | own tests, cases/ and fixtures/ |
