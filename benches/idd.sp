@@ -5,6 +5,7 @@
 
 .param code = 3
 .param vtune = 0.55
+.param en_low = 0
 .param en_on = 0.5n
 .param test_on = 1u
 .include $ROOT/benches/whole_circuit.spice

@@ -9,6 +9,7 @@
 * The tanknoise bench holds that source to the .noise figure of the circuit.
 .param code = 7
 .param vtune = 0.1
+.param en_low = 0
 .param en_on = 1n
 .param test_on = 1u
 .include $ROOT/benches/whole_circuit.spice

@@ -7,6 +7,7 @@
 * highest tank resistance and amplitude.
 .param code = 0
 .param vtune = 0.1
+.param en_low = 0
 .param en_on = 0.5n
 .param test_on = 1u
 .include $ROOT/benches/whole_circuit.spice

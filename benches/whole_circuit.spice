@@ -2,8 +2,9 @@
 * whole_circuit.spice  whole vco12 macro with its bench sources and loads
 * ------------------------------------------------------------------------------
 *
-* The deck sets code (ADCW), vtune, en_on (enable time) and test_on (TEST
-* rise, beyond the run for normal mode) before it includes this file.
+* The deck sets code (ADCW), vtune, en_low (EN level before en_on, 0 or
+* 1), en_on (enable time) and test_on (TEST rise, beyond the run for normal
+* mode) before it includes this file.
 
 .include $ROOT/spice/vco12_rf.spice
 .include $ROOT/spice/tank_line.spice
@@ -11,7 +12,7 @@
 
 .param edge = 50p
 
-* tank noise current density, A per root Hz; -1 takes the line loss at 27 C
+* tank noise current density, A per root Hz; -1 takes the line loss at -40 C
 .param tank_inoise = -1
 .param adcw0 = {vdd * (code - 2 * floor(code / 2))}
 .param adcw1 = {vdd * (floor(code / 2) - 2 * floor(code / 4))}
@@ -26,7 +27,7 @@ vtune   vtune_src 0  {vtune}
 rtune   vtune_src vtune_pin 1k
 
 * logic pins through 50 ohm
-ven     en_src    0  pwl(0 0 {en_on} 0 {en_on + edge} {vdd})
+ven     en_src    0  pwl(0 {en_low * vdd} {en_on} {en_low * vdd} {en_on + edge} {vdd})
 ren     en_src    en_pin    50
 vrst    rst_src   0  pwl(0 0 200p 0 {200p + edge} {vdd})
 rrst    rst_src   rst_pin   50

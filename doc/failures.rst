@@ -320,6 +320,24 @@ Each note gives what failed, its cause and the fix.
   within 3 MHz of 40 ns runs at ff/wcs, ss/bcs and fast_hot, and a corner
   costs 3.8 CPU-minutes.
 
+3.11 Main bench read before the varactor gates settled
+  The main bench enabled the core at 0.5 ns and read 48 periods from
+  10.2 ns. The enable step moves the source nodes, which kicks the
+  varactor gates through the 2.9 pF coupling capacitors, and the gates
+  relax through their bias resistors in about 13 ns. Their mean in the
+  window was about 0.39 V instead of 0.55 V, and function_typical read
+  11.867 GHz where a 40 ns run heads for about 11.828 GHz. The two runs of
+  the tune deck (note 3.10) cannot serve this bench, because d_cosim
+  starts only once in a run (note 3.5): after a reset, the second
+  transient found the Icarus image spent and the sequencer without ports.
+  The deck now holds EN high from the start, so there is no enable step,
+  starts the tank from a 20 mV differential condition with the noise
+  source off, steps trapezoidally by 0.5 ps and reads 48 periods from
+  11.5 ns. At typical it reads 11.8270 GHz with the gates at 0.561 and
+  0.558 V, and a copy of the deck that reads from 35.5 ns gives
+  11.8271 GHz with both gates at 0.552 V (``signoff sim``, extracted
+  core). A run costs about 70 s at typical.
+
 4. Flow
 =======
 
