@@ -549,10 +549,12 @@ model's fringe capacitance.
 Most of "other" on SP and SN is the enable switch itself, 24.8 fF to its
 own source (TLP, TLN), which the closed switch shunts, and 5.6 fF to EN.
 The tail drains carry 62 fF to VSS and 26 fF to NBIAS each, and 5.3 fF to
-each other. The wiring of the whole core is 550 fF. The estimates of the
-routes outside the core (4 fF on each tank node, 3 fF on IREF, 1 fF on
-each strip tap) are placed at the level above, in the analog part of the
-macro.
+each other. The 266 extracted capacitors of the whole core sum to
+895 fF, the figure that the sign-off tool reports as vco_core.wiring_fF.
+Of these, 554 fF lie between a net and VSS and 341 fF between two other
+nets. The estimates of the routes outside the core (4 fF on each tank
+node, 3 fF on IREF, 1 fF on each strip tap) are placed at the level
+above, in the analog part of the macro.
 
 6.4 Layout checks
 -----------------
@@ -572,6 +574,13 @@ The generator's nBuLay ends 0.365 um inside the NWell ring, short of the
 Devices of 0.5 um length take their source and drain via1 over 70% or
 80% of the finger, because the generator's full column leaves Metal2
 0.15 um from the gate strap.
+
+Two layout slips are planted in copies of the project by the sign-off of
+the core. The first leaves out the via3 that joins the mirror drain riser
+to the source strap of the enable switch ME1, which only LVS can find, so
+its catch stands open while the LVS item does. The second leaves the
+generator's nBuLay unwidened, and the kit's DRC deck reports four
+nmosi.d faults around the isolated p-well.
 
 6.5 Core sign-off
 -----------------
