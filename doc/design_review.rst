@@ -32,7 +32,7 @@ the datasheet (extracted core).
        mid-point, ring at VDD. A of 0.62 V or less at fast_cold.
      - Row device_stress (stress bench, every terminal of every kit device
        at 1.32 V): met, 1.433 V worst (slow_cold, clean-clone CI run of
-       7014e61, extracted core). LVS of the drawn core with its isolbox
+       11c51b2, extracted core). LVS of the drawn core with its isolbox
        stands as tool row vco_core:lvs:vco_core, and make isolbox matches
        the isolbox.
    * - 2
@@ -43,7 +43,7 @@ the datasheet (extracted core).
        an equal-unit rppd divider (25 and 3 units), replica base at VTH.
      - Rows device_stress, selftest_running and selftest_disabled at every
        corner: met, masks 255 and 0 at every corner and stress 1.433 V
-       (clean-clone CI run of 7014e61, extracted core).
+       (clean-clone CI run of 11c51b2, extracted core).
    * - 3
      - Detector margin ignores peak rectification and coupling loss:
        DET - REF of 38 to 79 mV at A = 0.35 V and k = 0.73.
@@ -56,7 +56,7 @@ the datasheet (extracted core).
        disabled), and at slow_hot and ff/wcs 1.08 V 125 C (own rows
        selftest_mismatch_slow_hot and selftest_mismatch_crossing), with
        52.5 mV or more running and 62.2 mV or more disabled (clean-clone
-       CI run of 7014e61, extracted core). The 100 mV of the fix is not
+       CI run of 11c51b2, extracted core). The 100 mV of the fix is not
        held on the extracted core: without mismatch the least margins are
        63.4 mV running and 73.7 mV disabled at slow_hot
        (doc/failures.rst, 2.11). The comparator offset is 11.2 mV at 3
@@ -75,7 +75,7 @@ the datasheet (extracted core).
        buffer tail.
      - Row startup at every corner: met, 8.67 ns worst (slow_hot). Row
        tail_headroom at 1.08 V and -40 C: met, 110.2 mV worst (slow_cold).
-       Both from the clean-clone CI run of 7014e61, extracted core.
+       Both from the clean-clone CI run of 11c51b2, extracted core.
    * - 6
      - A varactor span of 1.6 band steps leaves 33 MHz of overlap at the
        low codes after a 25% drift.
@@ -83,7 +83,7 @@ the datasheet (extracted core).
      - Span of 1.75 steps or more at ADCW 6 to 7 (2.1 steps at typical).
      - Row band_overlap at every corner, and the tune bench prints each
        adjacent overlap: met, 59.0 MHz worst (fast_hot), and 54.2 MHz at
-       ff/wcs 1.08 V 125 C (clean-clone CI run of 7014e61, extracted
+       ff/wcs 1.08 V 125 C (clean-clone CI run of 11c51b2, extracted
        core).
    * - 7
      - Tune and detect benches without the next stage's load read 40 to
@@ -93,7 +93,7 @@ the datasheet (extracted core).
        detector with its VTH bias, comparator); the detect bench holds the
        buffer and its loads.
      - Tuning rows at every corner: met, 11.333 GHz low (fast_hot) and
-       12.691 GHz high (slow_cold) (clean-clone CI run of 7014e61,
+       12.691 GHz high (slow_cold) (clean-clone CI run of 11c51b2,
        extracted core). Model agreement: the model is not built yet
        (pending model_agreement).
 
@@ -161,7 +161,7 @@ run that made them.
        half), 0.255 pF C1, 2.9 pF varactor coupling, 184 um varactors,
        80 um enable switches, a 96 um pair and a 20:1 tail mirror
        (doc/failures.rst, 1.10 and 1.12 to 1.14).
-     - make crossings (doc/crossings.rst) and signoff/vco12_crossings.toml,
+     - make crossings (doc/crossings.md) and signoff/vco12_crossings.toml,
        which keeps the tuning rows at ss/bcs 1.08 V 125 C, ss/bcs 1.32 V
        -40 C, ff/wcs 1.08 V 125 C and ff/wcs 1.32 V -40 C. Clean-clone CI
        run, extracted core: 11.532 GHz low (ss/bcs 1.08 V 125 C), 12.452
@@ -199,7 +199,7 @@ run that made them.
        CPU-minutes a corner, both with trapezoidal steps. Self-test bench
        that enables the core only around each decision, 4.7 to 5.8
        CPU-minutes a corner (doc/failures.rst, 3.8 to 3.10).
-     - Clean-clone .ci/run of 7014e61: 13 min 50 s wall and 93.0
+     - Clean-clone .ci/run of 11c51b2: 14 min 19 s wall and 94.3
        CPU-minutes on 8 cores, with each bench's share in the README. The
        model fit, the pn bench and the flow are not in it yet.
    * - R4
@@ -218,3 +218,92 @@ run that made them.
      - A copy of the tail bench with the source off and trapezoidal 0.5 ps
        steps read 109.2 mV at slow_cold, against 110.2 mV from the tail
        bench (``signoff sim``, extracted core, outside the project).
+
+4. Findings on the drawn core
+=============================
+
+The drawn core and the widened band plan were read whole (layout script,
+extracted netlist, configurations, benches, crossing script and pending
+list), CI was run on a clean clone, and the start-up and tune benches were
+run at corners and crossings beyond CI. The table gives each case with its
+fix and the run that covers it, with that run's result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - 15
+     - The crossing run had its own judge. scripts/crossings.tcl read the
+       limits file with a Tcl TOML reader, read the figures that signoff
+       printed and judged each row, with 26 tests of that reader and
+       judge, so a row form that the reader took differently would have
+       been judged apart from the sign-off.
+     - major
+     - ``make crossings`` runs ``signoff run crossings/crossings.toml``,
+       which includes signoff/vco12_crossings.toml and adds the other
+       four crossings, the start-up and tail benches and their rows. The
+       record is the tool's own table and values (doc/crossings.md,
+       doc/crossings.csv). The script, its tests and their cases are
+       removed.
+     - ``make crossings`` at commit 564392e: SIGNOFF PASS, 11 of 11 rows
+       at the eight crossings on the extracted core. Lowest band
+       11.532 GHz (ss_bcs_hot_low), highest 12.452 GHz (ff_wcs_cold_high),
+       least overlap 52.1 MHz (ff_bcs_hot_low), start-up 6.35 ns
+       (ff_wcs_hot_low) and stress 1.433 V (ss_wcs_cold_high).
+   * - 16
+     - No planted layout slip was caught. The one layout fault, core_via,
+       can only be caught by LVS, which stands open while the sign-off
+       tool cannot read the isolbox.
+     - major
+     - A second layout fault, core_nbulay, leaves the generator's nBuLay
+       unwidened (rule nmosi.d), with fails = "drc" in
+       signoff/vco_core.toml. core_via and its tool row stay.
+     - ``signoff run signoff/vco_core.toml``: core_nbulay caught, with
+       four nmosi.d faults reported by the kit's DRC deck on the patched
+       copy. In the clean-clone CI run of 11c51b2 the faults item of
+       vco_core reads 1 of 2 passed, core_nbulay caught and core_via open
+       on its tool row.
+   * - 17
+     - The cell list was written in three configurations, so a block drawn
+       later could get its layout key in one of them only.
+     - minor
+     - signoff/vco12.cells.toml holds [library] and every [[cell]] entry.
+       signoff/vco12.toml and signoff/vco12_crossings.toml include it,
+       and crossings/crossings.toml gets it through the latter.
+     - Each run's cell file names vco_core as extracted by the project,
+       in the tune runs of vco12_crossings and of crossings (266
+       extracted capacitors, as in build/layout/vco_core.spice).
+   * - 18
+     - The crossing record said that its figures came from the schematic
+       netlists, while the core in that run was the extracted layout.
+     - minor
+     - Goes with 15. The sign-off tool's status column still reads "met
+       on the schematic" in a configuration of kind models, so the
+       datasheet's section on the crossings states which netlist each
+       block was.
+     - Datasheet, section 8.
+   * - 19
+     - The main bench read the frequency from 10.2 to 16 ns while the
+       varactor gates were still recovering from the enable step (time
+       constant about 13 ns). Their mean in the window was about 0.39 V,
+       not 0.55 V, so function_typical read 11.867 GHz where a 40 ns run
+       heads for about 11.828 GHz.
+     - major
+     - The main deck holds EN high from the start, so there is no enable
+       step, starts the tank from a 20 mV differential condition with
+       the noise source off, and reads 48 periods from 11.5 ns with
+       trapezoidal 0.5 ps steps (doc/failures.rst, 3.11). The two-run
+       method of the tune deck cannot serve a deck with d_cosim, which
+       starts only once a run. The model fit and the phase-noise bench
+       are not built yet and must read settled gates too.
+     - ``signoff sim signoff/vco12.toml main --corner typical``: 11.8270
+       GHz, with the gates at 0.561 and 0.558 V. A copy that reads from
+       35.5 ns: 11.8271 GHz, gates at 0.552 V, so 0.1 MHz apart (extracted
+       core). Clean-clone CI run of 11c51b2: function_typical 11.827 GHz,
+       and fault buffer_load still caught (function_corners 0 mVpp at
+       every corner).
