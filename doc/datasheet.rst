@@ -82,7 +82,7 @@ The macro has the pins below. Logic levels are VSS and VDD.
 ==============
 
 The figures of this section come from the sign-off runs of a clean-clone
-``.ci/run`` of commit 7014e61 on 2026-12-23 (``signoff run
+``.ci/run`` of commit 11c51b2 on 2026-12-24 (``signoff run
 signoff/vco12.toml`` and ``signoff run signoff/vco12_crossings.toml``).
 The first covers the five corners of the specification: typical (tt,
 1.2 V, 27 C), slow_cold and slow_hot (ss, wcs passives, 1.08 V),
@@ -154,12 +154,12 @@ are not built yet.
      - extracted, detect bench
    * - function_typical, frequency at ADCW 3, VTUNE 0.55 V
      - 11.6 to 12.4 GHz
-     - 11.867 GHz
+     - 11.827 GHz
      - typical
      - extracted, main bench
    * - function_corners, swing at ADCW 3, VTUNE 0.55 V
      - at least 300 mVpp
-     - 599.9 mVpp
+     - 601.6 mVpp
      - slow_hot
      - extracted, main bench
    * - tail_headroom, at 1.08 V and -40 C
@@ -223,7 +223,7 @@ from the second run (extracted core). The crossings are ss_bcs_hot_low
 (ss, bcs, 1.08 V, 125 C), ss_bcs_cold_high (ss, bcs, 1.32 V, -40 C),
 ff_wcs_hot_low (ff, wcs, 1.08 V, 125 C) and ff_wcs_cold_high (ff, wcs,
 1.32 V, -40 C). Both band edges keep 50 MHz or more beyond 11.6 and
-12.4 GHz there.
+12.4 GHz there. Section 8 gives the run at all eight crossings.
 
 .. list-table::
    :header-rows: 1
@@ -590,7 +590,7 @@ the tail headroom at 1.08 V and -40 C on the extracted core. The core
 bench runs it with the tank line, core_passives, the buffer and the
 detector around the core, at ADCW 7 and VTUNE 0.1 V. The table gives the
 figures of ``signoff run signoff/vco_core.toml`` in the clean-clone CI run
-of 7014e61, from the extracted layout.
+of 11c51b2, from the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -619,7 +619,7 @@ instead of 1.7 mA.
 The drawn core lowers every band. The table compares the tune bench at
 the typical corner on the schematic core
 (``signoff sim signoff/vco12.toml tune --corner typical --schematic``) and
-on the extracted core (clean-clone CI run of 7014e61), both with the band
+on the extracted core (clean-clone CI run of 11c51b2), both with the band
 plan that is centred on the extraction. The schematic core carries no wire
 loads inside the core.
 
@@ -663,7 +663,8 @@ table lists what each one holds.
      - f_low_ghz, f_high_ghz, monotonic, overlap_min_mhz, swing_min_mvpp,
        each band's edges and overlap
    * - main
-     - whole circuit with the sequencer in d_cosim, ADCW 3, VTUNE 0.55 V
+     - whole circuit with the sequencer in d_cosim, ADCW 3, VTUNE 0.55 V,
+       EN high from the start
      - freq_ghz, swing_mvpp
    * - startup
      - whole circuit from EN at ADCW 7, VTUNE 0.1 V, seeded tank noise
@@ -710,6 +711,15 @@ and runs each point twice: a 1.5 ns run reads how far the running tank
 pulls each varactor gate from VTUNE, and the second run starts each gate
 that far the other way, so the gates begin near their settled level and
 the frequency of 10 periods from 1 ns reads within 3 MHz of a 40 ns run.
+
+The main bench cannot run twice, because d_cosim starts only once a
+run. It holds EN high from the start, so that no enable step kicks the
+varactor gates, and starts the tank from the same 20 mV condition with
+the noise source off. It steps trapezoidally by 0.5 ps and reads 48
+periods from 11.5 ns, when the pull of the running tank on the gates has
+decayed to a few millivolts. At typical this reads within 0.1 MHz of a
+run that reads from 35.5 ns.
+
 The detect bench steps by 2 ps. Each decision is taken on a CLK edge
 through 50 ohm, 5 ns after the start, and CMP is read 3 ns after the edge
 and again once CLK has fallen and the latch alone holds it. The latch
@@ -731,3 +741,24 @@ whole code is not run by this bench. The bench runs at reltol 1e-3 with
 trapezoidal steps, because Gear steps at that tolerance damp a start
 that is still a few millivolts, and its first-pass margins at slow_hot
 lie within 1.5 mV of a run at reltol 1e-4.
+
+8. Crossed corners
+==================
+
+The corners of the specification pair slow MOS devices with worst-case
+passives and fast MOS devices with best-case ones. ``make crossings`` runs
+the other pairings that the supply and temperature ranges allow at eight
+crossings, outside CI. Its configuration (crossings/crossings.toml)
+includes signoff/vco12_crossings.toml, whose four crossings and rows CI
+holds on every landing, and adds four more crossings, the start-up and
+tail benches, and rows with the limits of the specification's start-up,
+tail, stress and self-test rows. The sign-off tool judges every row, and
+its own table and values are the record (doc/crossings.md and
+doc/crossings.csv, each headed by its commit and date).
+
+The run at commit 564392e ended SIGNOFF PASS, with all 11 rows met at the
+eight crossings. In that run the core is its extracted layout and the
+other blocks are schematics. The tool's status column reads "met on the
+schematic" in a configuration of kind models, but the cell file of each of
+its 49 simulations names vco_core as extracted by the project.
+

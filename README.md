@@ -40,7 +40,7 @@ and every bench simulates its extraction.
 The table gives the worst figure of each row of the specification, and of
 the project's own rows, over the corners that the row covers. The figures
 come from the `signoff run signoff/vco12.toml` of a clean-clone `.ci/run`
-on 2026-12-23, which simulated the extracted core (Magic, flattened, with
+of commit 11c51b2 on 2026-12-24, which simulated the extracted core (Magic, flattened, with
 the isolbox added back) and the schematics of the other blocks at typical,
 slow_cold, slow_hot, fast_cold and fast_hot. The Verilog-A model is not
 built yet.
@@ -57,8 +57,8 @@ built yet.
 | selftest_running, mask | 255 | 255 | every corner |
 | selftest_disabled, mask | 0 | 0 | every corner |
 | selftest_mismatch, right decisions | 1 | 1 in 20 of 20 samples | typical |
-| function_typical, frequency at ADCW 3, VTUNE 0.55 V | 11.6 to 12.4 GHz | 11.867 GHz | typical |
-| function_corners, swing at ADCW 3, VTUNE 0.55 V | at least 300 mVpp | 599.9 mVpp | slow_hot |
+| function_typical, frequency at ADCW 3, VTUNE 0.55 V | 11.6 to 12.4 GHz | 11.827 GHz | typical |
+| function_corners, swing at ADCW 3, VTUNE 0.55 V | at least 300 mVpp | 601.6 mVpp | slow_hot |
 | tail_headroom, at 1.08 V and -40 C | at least 0 mV | 110.2 mV | slow_cold |
 | device_stress, at 1.32 V | at most 1.5 V | 1.433 V | slow_cold |
 | model_agreement | at most 1% | not built yet | |
@@ -78,14 +78,22 @@ more. The least overlap is 54.2 MHz at ff/wcs, 1.08 V, 125 C. The device
 stress reads 1.415 V at ss/bcs, 1.32 V, -40 C, and the self-test decided
 right in 20 of 20 mismatch samples at ff/wcs, 1.08 V, 125 C, with running
 margins of 65.6 mV or more and disabled margins of 62.2 mV or more. The
-tune bench lets the varactor gates settle before it measures
-(doc/failures.rst, 3.10), so its edges lie within 3 MHz of 40 ns runs.
+tune and main benches let the varactor gates settle before they measure
+(doc/failures.rst, 3.10 and 3.11). The tune bench's edges lie within
+3 MHz of 40 ns runs, and the main bench reads within 0.1 MHz of a run
+that reads from 35.5 ns.
+
+`make crossings` at commit 564392e, which adds the other four crossings
+and the start-up and tail benches, ended SIGNOFF PASS with 11 of 11 rows
+met (extracted core). Its least overlap is 52.1 MHz at ff/bcs, 1.08 V,
+125 C, its slowest start 6.35 ns at ff/wcs, 1.08 V, 125 C, and its
+highest stress 1.433 V at ss/wcs, 1.32 V, -40 C.
 
 The configuration signoff/vco12_crossings.toml holds the tuning, swing,
 stress and self-test rows at the crossings where the first band plan
-missed, and signoff/vco_core.toml the drawn core alone (DRC, extraction and
-tail_headroom on the core bench, 110.1 mV at slow_cold). Their figures are
-in the datasheet.
+missed, and signoff/vco_core.toml the drawn core alone (DRC, extraction,
+tail_headroom on the core bench, 110.1 mV at slow_cold, and two planted
+layout faults). Their figures are in the datasheet.
 
 Rows that are not met, and parts that are not built yet, are listed in
 [signoff/pending](signoff/pending). The datasheet is
@@ -123,27 +131,27 @@ drawn core, which the sign-off tool's LVS cannot match.
 
 CI runs `.ci/run`, which installs its packages and calls `make test`.
 
-The last clean-clone run of `.ci/run` on record (commit 7014e61, empty
-HOME, 8 cores) took 13 min 50 s wall and 93.0 CPU-minutes of user time,
+The last clean-clone run of `.ci/run` on record (commit 11c51b2, empty
+HOME, 8 cores) took 14 min 19 s wall and 94.3 CPU-minutes of user time,
 against the aims of 30 minutes and 150 CPU-minutes. Its simulations took
-92.9 CPU-minutes, read from the start and end of each run's log. The
+91.7 CPU-minutes, read from the start and end of each run's log. The
 shares of the benches in that time were:
 
 | Configuration | Bench | CPU-minutes | Share |
 |---|---|---|---|
-| vco12 | selftest, five corners | 21.6 | 23.2% |
-| vco12 | tune, five corners | 14.7 | 15.8% |
-| vco12_crossings | tune, four crossings | 12.3 | 13.2% |
-| vco12 | buffer_load fault (main, five corners) | 7.4 | 8.0% |
-| vco12 | main | 6.2 | 6.7% |
+| vco12 | selftest, five corners | 20.8 | 22.6% |
+| vco12 | tune, five corners | 15.1 | 16.5% |
+| vco12_crossings | tune, four crossings | 12.5 | 13.7% |
+| vco12 | comparator, 20 samples | 6.7 | 7.3% |
 | vco12 | detect, 20 samples at typical and at slow_hot | 6.1 | 6.6% |
-| vco12 | stress | 5.6 | 6.0% |
-| vco12 | comparator, 20 samples | 5.4 | 5.8% |
-| vco12 | startup | 5.2 | 5.6% |
-| vco12_crossings | detect, 20 samples | 3.3 | 3.5% |
-| vco12 | tail, idd and tanknoise | 3.0 | 3.2% |
-| vco12_crossings | stress | 1.2 | 1.3% |
-| vco_core | core bench and fault | 0.8 | 0.9% |
+| vco12 | startup | 6.0 | 6.5% |
+| vco12 | stress | 6.0 | 6.5% |
+| vco12 | buffer_load fault (main, five corners) | 5.4 | 5.9% |
+| vco12 | main | 4.7 | 5.1% |
+| vco12_crossings | detect, 20 samples | 3.5 | 3.8% |
+| vco12 | tail, idd and tanknoise | 2.8 | 3.0% |
+| vco12_crossings | stress | 1.3 | 1.4% |
+| vco_core | core bench | 0.9 | 0.9% |
 
 `make crossings` runs `signoff run crossings/crossings.toml` outside CI.
 That configuration includes signoff/vco12_crossings.toml and adds the
