@@ -12,9 +12,9 @@
 
 * EN is high from the start and the tank gets a small differential start.
 * An enable step would kick the varactor gates through their coupling
-* capacitors by about 0.3 V, and they relax through their bias resistors
-* in about 13 ns. Without it only the tank's own pull on the source nodes
-* is left, and that has decayed by the window at the end of the run.
+* capacitors, and they relax through their bias resistors in about 13 ns.
+* Without it only the tank's own pull on the source nodes is left, and at
+* typical the gates lie about 10 mV above VTUNE in the window.
 .ic v(xdut.xrf.tp)={vdd+0.02} v(xdut.xrf.tn)={vdd-0.02}
 
 .control

@@ -717,7 +717,7 @@ run. It holds EN high from the start, so that no enable step kicks the
 varactor gates, and starts the tank from the same 20 mV condition with
 the noise source off. It steps trapezoidally by 0.5 ps and reads 48
 periods from 11.5 ns, when the pull of the running tank on the gates has
-decayed to a few millivolts. At typical this reads within 0.1 MHz of a
+decayed to about 10 mV. At typical this reads within 0.1 MHz of a
 run that reads from 35.5 ns.
 
 The detect bench steps by 2 ps. Each decision is taken on a CLK edge
