@@ -21,6 +21,12 @@ set num_threads=1
 save outp outn
 tran 1p 15n
 let diff = v(outp) - v(outn)
+
+* waveform for the datasheet plot, left in the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata startup_wave.txt diff
+
 meas tran vmax max diff from=12n to=15n
 meas tran vmin min diff from=12n to=15n
 let threshold = 0.9 * (vmax - vmin) / 2
