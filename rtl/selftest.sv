@@ -52,14 +52,16 @@ module selftest (
             mask <= {1'b0, mask[7:1]};
     end
 
-    assign so = mask[0];
-
     // band code and thermometer decode
     assign stepping = running && cycle < SHIFT_FIRST;
     assign code     = stepping ? cycle[3:1] : adcw;
 
+    // RST_N low gates both outputs as well as clearing the flops, so THERM
+    // shows code 0 and SO is low even while ADCW or the flops are unknown.
     always_comb
         for (int group = 0; group < 7; group++)
-            therm[group] = (code > 3'(group));
+            therm[group] = rst_n && (code > 3'(group));
+
+    assign so = rst_n && mask[0];
 
 endmodule
