@@ -78,7 +78,74 @@ The macro has the pins below. Logic levels are VSS and VDD.
      - logic out
      - serial pass mask
 
-3. Performance
+3. Operating conditions
+=======================
+
+The macro is specified over the conditions below. Every figure of this
+datasheet holds over them unless a row names one corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.08
+     - 1.20
+     - 1.32
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Reference current into IREF
+     - 
+     - 100
+     - 
+     - uA
+   * - Detector reference VTH, while EN is high
+     - 
+     - 1.00
+     - 
+     - V
+   * - VTUNE
+     - 0.1
+     - 
+     - 1.0
+     - V
+   * - VTUNE source resistance
+     - 
+     - 1
+     - 
+     - kohm
+   * - Load on OUTP and OUTN, each
+     - 
+     - 40
+     - 
+     - fF
+   * - CLK frequency in self-test
+     - 
+     - 100
+     - 
+     - MHz
+   * - Edges of the logic inputs, through 50 ohm
+     - 
+     - 50
+     - 
+     - ps
+
+RST_N must be high in normal mode, because THERM is held at code 0 while
+it is low. Process corners are those of the kit's models, with the
+passives and the npn13G2 taken at the worst-case or best-case corner
+that stresses the MOS corner (section 4), and at the other pairings in
+section 13.
+
+4. Performance
 ==============
 
 The figures of this section come from the sign-off runs of a clean-clone
@@ -223,7 +290,7 @@ from the second run (extracted core). The crossings are ss_bcs_hot_low
 (ss, bcs, 1.08 V, 125 C), ss_bcs_cold_high (ss, bcs, 1.32 V, -40 C),
 ff_wcs_hot_low (ff, wcs, 1.08 V, 125 C) and ff_wcs_cold_high (ff, wcs,
 1.32 V, -40 C). Both band edges keep 50 MHz or more beyond 11.6 and
-12.4 GHz there. Section 8 gives the run at all eight crossings.
+12.4 GHz there. Section 13 gives the run at all eight crossings.
 
 .. list-table::
    :header-rows: 1
@@ -262,51 +329,6 @@ ff_wcs_hot_low (ff, wcs, 1.08 V, 125 C) and ff_wcs_cold_high (ff, wcs,
      - 1 in 20 of 20 samples
      - ff_wcs_hot_low
 
-The bands at the typical corner are listed below, from the first run. Each
-band spans VTUNE 1.0 V (bottom) to 0.1 V (top), and the overlap is that of
-the band with the next higher code.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 26 26 28
-
-   * - ADCW
-     - Bottom (GHz)
-     - Top (GHz)
-     - Overlap with next (MHz)
-   * - 0
-     - 12.440
-     - 12.802
-     - 131.9
-   * - 1
-     - 12.223
-     - 12.571
-     - 124.4
-   * - 2
-     - 12.011
-     - 12.347
-     - 119.4
-   * - 3
-     - 11.806
-     - 12.130
-     - 115.3
-   * - 4
-     - 11.609
-     - 11.921
-     - 111.9
-   * - 5
-     - 11.418
-     - 11.720
-     - 109.1
-   * - 6
-     - 11.235
-     - 11.527
-     - 115.7
-   * - 7
-     - 11.067
-     - 11.351
-     -  
-
 The detector margins without mismatch at ADCW 7 and VTUNE 0.1 V are given
 below, from single ``signoff sim signoff/vco12.toml detect --samples 0``
 runs of the same commit (extracted core). The disabled margin does not
@@ -344,7 +366,91 @@ run). The own row comparator_offset holds the mean plus 3 sigma, 11.2 mV,
 at 25 mV or less, so that with three sigma of the detector's own margin
 spread at slow_hot (23.1 mV) it fits within the least margin of 63.4 mV.
 
-4. Self-test
+5. Band plan
+============
+
+The bands are listed below at the typical corner and at the two crossings
+of MOS against passives where the plan lies highest (ss MOS, bcs
+passives, 1.08 V, 125 C) and lowest (ff MOS, wcs passives, 1.32 V,
+-40 C). Each band spans VTUNE 1.0 V (bottom) to 0.1 V (top). The typical
+figures come from the tune bench of the clean-clone CI run of 11c51b2,
+and the crossings from the tune bench of ``make crossings`` at commit
+564392e, all on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 15 15 15 15 15 15
+
+   * - ADCW
+     - Typical bottom (GHz)
+     - Typical top (GHz)
+     - ss, bcs, 1.08 V, 125 C bottom (GHz)
+     - ss, bcs, 1.08 V, 125 C top (GHz)
+     - ff, wcs, 1.32 V, -40 C bottom (GHz)
+     - ff, wcs, 1.32 V, -40 C top (GHz)
+   * - 0
+     - 12.440
+     - 12.802
+     - 12.841
+     - 13.155
+     - 12.052
+     - 12.452
+   * - 1
+     - 12.223
+     - 12.571
+     - 12.640
+     - 12.945
+     - 11.826
+     - 12.210
+   * - 2
+     - 12.011
+     - 12.347
+     - 12.442
+     - 12.737
+     - 11.606
+     - 11.975
+   * - 3
+     - 11.806
+     - 12.130
+     - 12.248
+     - 12.534
+     - 11.396
+     - 11.751
+   * - 4
+     - 11.609
+     - 11.921
+     - 12.058
+     - 12.336
+     - 11.194
+     - 11.535
+   * - 5
+     - 11.418
+     - 11.720
+     - 11.874
+     - 12.144
+     - 11.000
+     - 11.329
+   * - 6
+     - 11.235
+     - 11.527
+     - 11.696
+     - 11.959
+     - 10.815
+     - 11.132
+   * - 7
+     - 11.067
+     - 11.351
+     - 11.532
+     - 11.788
+     - 10.645
+     - 10.952
+
+The least overlap of adjacent bands is 109.1 MHz at typical (ADCW 5 and
+6), 84.2 MHz at the high crossing and 132.2 MHz at the low one (both
+ADCW 5 and 6). ADCW 7 reaches down to 11.532 GHz at the high crossing and
+ADCW 0 up to 12.452 GHz at the low one.
+
+6. Self-test
 ============
 
 TEST is sampled on the rising edge of CLK. The sequence that follows is
@@ -372,13 +478,81 @@ With TEST low the sequencer is held clear and THERM decodes the ADCW pins
 combinationally, so normal mode needs no clock. A pass therefore starts
 again after TEST falls and rises, even if CLK was stopped in between.
 
+While RST_N is low, THERM is held at code 0 (every strip group off) and SO
+is low, whatever CLK, TEST, CMP and ADCW do, so every output is known from
+power-up. Code 0 is the code with which every pass begins. RST_N must
+therefore be high in normal mode. RST_N and TEST both clear the sequencer
+asynchronously, and their release must fall clear of a rising CLK edge,
+as timed in section 6.1.
+
 The detector bases are AC-coupled from the tank and biased at 0.893 VTH,
 and the replica base sits at VTH. DET exceeds REF when the rectified
 amplitude exceeds the 0.107 VTH between the two bases, less the smaller
 base-emitter drop of the two followers, which share one emitter sink. The hold time constant is 1.7 to
 2.6 ns, so a band that stops oscillating reads 0 at its own decision.
 
-5. Blocks
+6.1 Sequencer timing
+--------------------
+
+The sequencer (rtl/selftest.sv) is placed and routed by the kit's stock
+OpenROAD flow at 100 MHz with ``make flow`` (flow/flow.tcl), which the
+flow bench runs in every sign-off. The flow repairs the slow corner
+(1.08 V, 125 C) and the fast corner (1.32 V, -40 C) together, and each
+corner is then timed alone on the routed layout with its extracted
+parasitics and a derate of 5% on cells and nets (0.95 early, 1.05 late).
+The inputs are constrained against CLK as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 18 38
+
+   * - Pins
+     - Max delay (ns)
+     - Min delay (ns)
+     - Reason
+   * - TEST, RST_N, ADCW[2:0]
+     - 2.0
+     - 0.0
+     - TEST and RST_N clear the sequencer, so their release is timed as
+       recovery and removal instead of passing a synchroniser, which
+       would start every pass two cycles late
+   * - CMP
+     - 3.0
+     - 0.0
+     - the detect bench reads CMP settled 3 ns after the deciding edge
+   * - THERM[6:0], SO (output)
+     - 2.0
+     - 0.0
+     - a fifth of the period for the strip drivers and the tester
+
+The clock carries 0.1 ns of uncertainty. The table gives the worst slack
+of each check from the flow bench (``signoff sim signoff/vco12.toml flow``
+at commit 016ec88, routed layout of the sequencer).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - Setup (ns)
+     - Hold (ns)
+     - Recovery (ns)
+     - Removal (ns)
+   * - slow, 1.08 V, 125 C
+     - 4.632
+     - 0.374
+     - 6.114
+     - 0.922
+   * - fast, 1.32 V, -40 C
+     - 5.364
+     - 0.098
+     - 7.149
+     - 0.323
+
+Detailed routing ends with no violation. The cells cover 1448 um2 of a
+9939 um2 die at 30% utilisation.
+
+9. Blocks
 =========
 
 The leaf cells are the following xschem schematics. The reason for each
@@ -415,8 +589,8 @@ TopMetal1 conductors over the Metal4 and Metal3 strips, with the oxide
 thicknesses of the SG13G2 Process Specification (sections 1.1 and 2.16),
 referred to the terminals by the linear voltage along the shorted line.
 
-6. Core layout
-==============
+10. Core layout
+===============
 
 The core is drawn in Magic from the kit's device generators by
 ``make layout`` (layout/vco_core.tcl). It measures 107.7 um by 40.7 um and
@@ -430,8 +604,8 @@ The picture below is rendered from the GDS by ``make picture``.
 .. image:: vco_core_layout.png
    :width: 100%
 
-6.1 Placement
--------------
+10.1 Placement
+--------------
 
 The rows are placed from the line downwards as follows. Every device has
 its own p-tap ring, and the rings of neighbours overlap.
@@ -462,8 +636,8 @@ its own p-tap ring, and the rings of neighbours overlap.
 Dummies have gate, source and drain on VSS. The pair dummies sit in the
 isolated p-well, whose bulk is PW, and LVS drops them as shorted devices.
 
-6.2 Routing
------------
+10.2 Routing
+------------
 
 Source and drain fingers are strapped on Metal3 over each device. The
 pair and the strip switches take their drain vias in the upper half of
@@ -483,8 +657,8 @@ on Metal4 lines to the top edge of their column, where the strip ports are
 labelled. Every pin of the schematic is labelled on metal in the top cell.
 TLP and TLN are labelled too, so that benches can probe them.
 
-6.3 Extracted capacitance
--------------------------
+10.3 Extracted capacitance
+--------------------------
 
 The table gives the capacitance of the tank and source nodes from a flat
 Magic extraction of the drawn core (build/layout/vco_core.spice, written by
@@ -556,8 +730,8 @@ nets. The estimates of the routes outside the core (4 fF on each tank
 node, 3 fF on IREF, 1 fF on each strip tap) are placed at the level
 above, in the analog part of the macro.
 
-6.4 Layout checks
------------------
+10.4 Layout checks
+------------------
 
 The layout is clean in the kit's KLayout DRC deck. The kit's Magic rules
 find no device in the deep nwell, so the isolbox of the schematic is added
@@ -582,8 +756,8 @@ its catch stands open while the LVS item does. The second leaves the
 generator's nBuLay unwidened, and the kit's DRC deck reports four
 nmosi.d faults around the isolated p-well.
 
-6.5 Core sign-off
------------------
+10.5 Core sign-off
+------------------
 
 The core has its own configuration (signoff/vco_core.toml) with one row,
 the tail headroom at 1.08 V and -40 C on the extracted core. The core
@@ -613,8 +787,8 @@ The headroom is less than on the first drawn core (161.3 mV at slow_cold),
 because the enable switches are half as wide and the tails carry 2.0 mA
 instead of 1.7 mA.
 
-6.6 Effect on the bands
------------------------
+10.6 Effect on the bands
+------------------------
 
 The drawn core lowers every band. The table compares the tune bench at
 the typical corner on the schematic core
@@ -643,12 +817,13 @@ loads inside the core.
      - 659.2 mVpp
      - 706.8 mVpp
 
-7. Verification
-===============
+11. Verification
+================
 
-Every bench is a plain ngspice deck run by the sign-off tool at each
-corner. Every bench simulates the core as extracted from its layout. The
-table lists what each one holds.
+The analog benches are plain ngspice decks run by the sign-off tool at
+each corner, and every one simulates the core as extracted from its
+layout. The model, pn, logic and flow benches are Tcl commands that the
+sign-off tool runs. The table lists what each one holds.
 
 .. list-table::
    :header-rows: 1
@@ -696,6 +871,15 @@ table lists what each one holds.
    * - stress
      - whole circuit at 1.32 V, every terminal pair of every kit device
      - v_max
+   * - logic
+     - sequencer RTL in Icarus around a behavioural model of the bands and
+       the comparator (15 cases), and a reset test from unknown inputs
+     - failures, reset_unknowns
+   * - flow
+     - stock OpenROAD flow of the sequencer, timed at its slow and fast
+       corners
+     - route_violations, setup, hold, recovery and removal slack at each
+       corner
 
 Devices are silent in transient, so the tank line carries a seeded
 Gaussian noise current sized to its own loss at -40 C. The tanknoise bench
@@ -742,8 +926,45 @@ trapezoidal steps, because Gear steps at that tolerance damp a start
 that is still a few millivolts, and its first-pass margins at slow_hot
 lie within 1.5 mV of a run at reltol 1e-4.
 
-8. Crossed corners
-==================
+The logic bench runs the sequencer in Icarus at 100 MHz. Its model of the
+analog side marks each band as running or stopped, and the comparator
+decides on the rising CLK edge. It reads high only once a running band has
+held for 7.3 ns, the slowest start, and CMP follows the edge by 0.3 ns.
+THERM and SO are checked bit by bit at 1 ns and 9 ns into every cycle of
+each pass. A failing case stays in the bench and is listed by name, and
+the number of failing cases is the figure logic.failures. The cases are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - What it holds
+   * - running_all, running_none, dead_top
+     - running masks 255, 0 and 127
+   * - random_0 to random_7
+     - random masks and ADCW codes from a fixed seed
+   * - normal_decode
+     - every ADCW code with TEST low, with CLK stopped and then running
+   * - test_fall
+     - TEST falls in cycle 9, the sequencer stays idle, and the next pass
+       runs in full
+   * - reset_mid_pass
+     - RST_N falls in cycle 19, THERM shows code 0 and SO is low, and a
+       full pass follows its release
+   * - stopped_clock
+     - CLK stops after a pass, TEST falls and rises while it is stopped,
+       and the second pass runs
+
+The reset test starts every input unknown and holds RST_N low. It then
+checks each output bit alone for X or Z, 576 times in all: with every
+other input unknown, across CLK edges, with CLK itself unknown, over 30
+clocked cycles with TEST high, and over all 32 patterns of TEST, CMP and
+ADCW. The count of unknown bits is logic.reset_unknowns.
+
+13. Crossed corners
+===================
 
 The corners of the specification pair slow MOS devices with worst-case
 passives and fast MOS devices with best-case ones. ``make crossings`` runs

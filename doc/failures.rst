@@ -338,6 +338,20 @@ Each note gives what failed, its cause and the fix.
   11.8271 GHz with both gates at 0.552 V (``signoff sim``, extracted
   core). A run costs about 70 s at typical.
 
+3.12 Outputs unknown under reset
+  THERM decoded the band code combinationally while RST_N was low, and
+  only the flops were cleared, so an unknown ADCW at power-up gave unknown
+  THERM bits. The reset test, run on that sequencer, counted 70 unknown
+  output bits, and the logic bench missed reset_mid_pass with THERM
+  following ADCW under reset. RST_N now gates every THERM bit and SO, so
+  THERM shows code 0 and SO is low while it is low, and RST_N must be high
+  in normal mode. The selftest bench still reads 255, 0 and 127 at typical.
+
+3.13 Reset check taken on the release edge
+  The first reset_mid_pass case checked THERM in the same instant that
+  RST_N rose and read the old value. Each check now follows a control
+  change by 1 ns.
+
 4. Flow
 =======
 
@@ -364,6 +378,12 @@ Each note gives what failed, its cause and the fix.
   Magic's hierarchical extraction read capacitances about 100 times too
   high where the device guard rings overlap (1.46 pF from TN to TP). The
   layout script extracts a flattened copy.
+
+4.4 Unconstrained slack read as a number
+  The first reader of the flow's timing lines accepted any value that Tcl
+  takes as a double, and Tcl takes Inf and NaN, which OpenSTA prints for
+  an unconstrained path. Its test with an INF slack failed, and the
+  reader now takes only a plain decimal.
 
 5. Budgets of the plan not met
 ==============================
