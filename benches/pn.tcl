@@ -277,8 +277,8 @@ puts "pn: model estimate from .noise, .ac and tank Q by Leeson's form, not a sim
 puts "pn: phase noise, since ngspice has no periodic noise analysis"
 puts "pn: ADCW $code, VTUNE $vtune V, [format %.2f $temp] K"
 if {$trend < 0.95} {
-    puts "pn: the tank amplitude at the end of the window is [format %.2f $trend] of that in its first"
-    puts "pn: period, so the oscillation does not hold and the carrier power is that of a decaying tank"
+    puts "pn: the tank amplitude is still falling, to [format %.2f $trend] of its first period by the end of"
+    puts "pn: the window, so the carrier power is read from a tank that has not settled"
 }
 
 proc figure {name format value} {
@@ -287,7 +287,7 @@ proc figure {name format value} {
 
 figure rppd_noise_ratio      %.4f $rppdratio
 figure f0_ghz                %.4f [expr {$f0 / 1e9}]
-figure tank_amp_v            %.4f $amplitude
+figure tank_diff_peak_v      %.4f $amplitude
 figure amplitude_trend       %.4f $trend
 figure gate_offset_mv        %.2f [expr {([dict get $tank gate_mid] - $vtune) * 1000}]
 figure kvco_mhz_per_v        %.1f [expr {$kvco / 1e6}]
