@@ -87,6 +87,99 @@ set xrange [-0.5:14]
 plot '%s' every 2 using (($1 - 1e-9) * 1e9):2 with lines lw 1 lc rgb '#1f4e9c' notitle
 } [dict get $startup t90_ns] $wave]
 
+# ------------------------------------------------------------------ tuning
+# Model lines from the fit at typical over the transistor points: the fit
+# grid and the comparison point of the model bench, and the band edges of
+# the tune bench.
+source [file join $root model fit.tcl]
+set fit [figures model]
+need $fit {l_nh c0_ff cs_ff cv_span_ff v_mid_v v_width_v f_transistor_ghz} model
+set tune [figures tune]
+set lines [file join $work tuning_model.dat]
+set handle [open $lines w]
+for {set code 0} {$code < 8} {incr code} {
+    for {set step 0} {$step <= 90} {incr step} {
+        set vtune [expr {0.1 + $step * 0.01}]
+        puts $handle "$vtune [model::frequency $fit $code $vtune]"
+    }
+    puts $handle "\n"
+}
+close $handle
+
+set marks [file join $work tuning_points.dat]
+set handle [open $marks w]
+set count 0
+for {set code 0} {$code < 8} {incr code} {
+    foreach {vtune end} {0.1 hi 1.0 lo} {
+        set name f_c${code}_${end}_ghz
+        need $tune $name tune
+        puts $handle "$vtune [dict get $tune $name]"
+        incr count
+    }
+}
+set handle_log [open [file join [run_folder model] run.log]]
+set log [read $handle_log]
+close $handle_log
+foreach {-> code vtune freq} [regexp -all -line -inline \
+        {^grid point: ADCW (\d), VTUNE ([\d.]+) V, transistors ([\d.]+) GHz} $log] {
+    puts $handle "$vtune $freq"
+    incr count
+}
+puts $handle "0.55 [dict get $fit f_transistor_ghz]"
+close $handle
+if {$count < 20} { fail "only $count transistor points for the tuning plot" }
+
+gnuplot tuning [string map [list %LINES% $lines %MARKS% $marks] {
+set title 'Tuning at typical: model lines over transistor points (extracted core)'
+set xlabel 'VTUNE (V)'
+set ylabel 'frequency (GHz)'
+set xrange [0:1.1]
+set key top right
+set label 1 'ADCW 0' at 0.12,12.86
+set label 2 'ADCW 7' at 0.86,11.0
+plot '%LINES%' using 1:2 with lines lw 1.5 lc rgb '#1f4e9c' title 'model, fitted at typical', \
+     '%MARKS%' using 1:2 with points pt 7 ps 1 lc rgb '#c0392b' title 'transistors (tune and model benches)', \
+     11.6 with lines dt 2 lc rgb '#555555' notitle, \
+     12.4 with lines dt 2 lc rgb '#555555' notitle
+}]
+
+# ------------------------------------------------------------------ phase noise
+# The tank term follows Leeson's form over offset; the totals with the FM
+# term of the tuning input are marked where the bench gives them.
+source [file join $root scripts leeson.tcl]
+set pn [figures pn]
+need $pn {f0_ghz q_tank rp_ohm tank_diff_peak_v noise_factor f_flicker_khz
+    l_100khz_dbc l_1mhz_dbc l_10mhz_dbc} pn
+set power [leeson::signal_power [dict get $pn tank_diff_peak_v] [dict get $pn rp_ohm]]
+set data [file join $work pn.dat]
+set handle [open $data w]
+for {set step 0} {$step <= 80} {incr step} {
+    set fm [expr {1e4 * pow(10, $step / 20.0)}]
+    set value [leeson::leeson [dict get $pn noise_factor] 300.15 $power \
+        [expr {[dict get $pn f0_ghz] * 1e9}] [dict get $pn q_tank] $fm \
+        [expr {[dict get $pn f_flicker_khz] * 1e3}]]
+    puts $handle "$fm [leeson::dbc $value]"
+}
+close $handle
+set points [file join $work pn_points.dat]
+set handle [open $points w]
+foreach {fm name} {1e5 l_100khz_dbc 1e6 l_1mhz_dbc 1e7 l_10mhz_dbc} {
+    puts $handle "$fm [dict get $pn $name]"
+}
+close $handle
+gnuplot phase_noise [format {
+set title 'Phase-noise estimate at typical, ADCW 3, VTUNE 0.55 V (model estimate, extracted core)'
+set xlabel 'offset (Hz)'
+set ylabel 'L (dBc/Hz)'
+set logscale x
+set format x '10^{%%L}'
+set xrange [1e4:1e8]
+set key bottom left
+plot '%s' using 1:2 with lines lw 2 lc rgb '#1f4e9c' title 'Leeson, Q %.2f, F %.2f, fc %.0f kHz', \
+     '%s' using 1:2 with points pt 7 ps 1.2 lc rgb '#c0392b' title 'bench figures with the FM term of VTUNE', \
+     -95 with lines dt 2 lc rgb '#555555' title 'limit at 1 MHz, -95 dBc/Hz'
+} $data [dict get $pn q_tank] [dict get $pn noise_factor] [dict get $pn f_flicker_khz] $points]
+
 # ------------------------------------------------------------------ layout
 if {[catch {exec tclsh [file join $root scripts picture.tcl] 2>@1} message]} {
     fail "picture: $message"
