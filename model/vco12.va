@@ -24,10 +24,11 @@ module vco12(OUTP, OUTN, VTUNE, ADCW0, ADCW1, ADCW2, VDD, VSS);
     parameter real v_width_v  = 0.25      from (0:inf);
 
     // ------------------------------------------------------------------ output
-    // amp_vpp is the differential peak-to-peak swing into cload_f per side.
-    parameter real amp_vpp    = 0.6       from [0:inf);
-    parameter real out_cm_v   = 0.9;
-    parameter real rout_ohm   = 100       from (0:inf);
+    // amp_vpp is the differential peak-to-peak swing into cload_f per side,
+    // and rout_ohm is about the buffer's rppd load.
+    parameter real amp_vpp    = 0.8       from [0:inf);
+    parameter real out_cm_v   = 0.89;
+    parameter real rout_ohm   = 250       from (0:inf);
     parameter real cload_f    = 40e-15    from [0:inf);
 
     // ------------------------------------------------------------------ oscillator state
