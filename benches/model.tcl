@@ -6,8 +6,10 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root model fit.tcl]
 
 namespace eval bench {
-    # code and VTUNE of each grid point; ADCW 3 and VTUNE 0.55 V are kept
-    # for the comparison, which runs as the last point of the same deck
+    # Code and VTUNE of each grid point. ADCW 2 and 4 flank the comparison
+    # code with four levels each, which pin the C-V step (near 0.25 V);
+    # ADCW 1 and 5 widen the code range. ADCW 3 and VTUNE 0.55 V are kept
+    # for the comparison, which runs as the last point of the same deck.
     variable grid {
         2 0.10   2 0.30   2 0.45   2 0.80
         4 0.20   4 0.40   4 0.65   4 1.00
@@ -194,6 +196,11 @@ proc bench::run {} {
         puts [format "grid point: ADCW %d, VTUNE %.2f V, transistors %.4f GHz, fit %.4f GHz, %.1f mVpp" \
             $code $vtune [dict get $point freq] [model::frequency $params $code $vtune] \
             [dict get $point swing]]
+    }
+
+    if {[dict get $params centre_held]} {
+        puts [format "fit note: the C-V centre is held at the grid's VTUNE level %.2f V" \
+            [dict get $params v_mid_v]]
     }
 
     # model

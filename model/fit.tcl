@@ -266,7 +266,11 @@ proc model::start {points l_nh} {
                 lappend targets [expr {1e6 / (pow(2 * acos(-1) * $freq, 2) * $l_nh)}]
             }
             lassign [normal $rows $targets] matrix vector
-            lassign [solve $matrix $vector] c0 cs span
+            if {[catch {solve $matrix $vector} solution]} {
+                set failure $solution
+                continue
+            }
+            lassign $solution c0 cs span
             set params [dict create l_nh $l_nh c0_ff $c0 cs_ff $cs \
                 cv_span_ff $span v_mid_v $v_mid v_width_v $v_width]
             lassign [residuals $params $points] list cost
@@ -275,6 +279,9 @@ proc model::start {points l_nh} {
                 set best_cost $cost
             }
         }
+    }
+    if {$best eq "" && [info exists failure]} {
+        error $failure
     }
     if {$best eq ""} {
         error "no start of the fit gives a positive tank capacitance"
@@ -292,6 +299,14 @@ proc model::fit {points l_nh} {
     if {$count <= [llength $names]} {
         error "$count points read, too few for [llength $names] parameters"
     }
+
+    # A C-V centre outside the grid's VTUNE levels is not pinned by them:
+    # the tail alone trades centre against span. At fast_hot the step lies
+    # near 0.1 V, so the centre is held within the levels.
+    set levels [lsort -real [lmap point $points {dict get $point vtune}]]
+    set lowest  [lindex $levels 0]
+    set highest [lindex $levels end]
+    set held    [lsearch $names v_mid_v]
 
     set params [start $points $l_nh]
     lassign [residuals $params $points] list cost
@@ -320,10 +335,29 @@ proc model::fit {points l_nh} {
             if {[catch {solve $damped $vector} delta]} {
                 break
             }
+
+            # a centre held at a level and pushed beyond it stays put, and
+            # the others take the step without it
+            set centre [dict get $params v_mid_v]
+            set push [lindex $delta $held]
+            if {($centre <= $lowest && $push < 0) || ($centre >= $highest && $push > 0)} {
+                set reduced $damped
+                set rhs $vector
+                for {set i 0} {$i < [llength $names]} {incr i} {
+                    lset reduced $held $i 0.0
+                    lset reduced $i $held 0.0
+                }
+                lset reduced $held $held 1.0
+                lset rhs $held 0.0
+                if {[catch {solve $reduced $rhs} delta]} {
+                    break
+                }
+            }
             set trial $params
             foreach name $names change $delta {
                 dict set trial $name [expr {[dict get $params $name] + $change}]
             }
+            dict set trial v_mid_v [expr {min(max([dict get $trial v_mid_v], $lowest), $highest)}]
             lassign [residuals $trial $points] trial_list trial_cost
             if {$trial_cost <= $cost} {
                 set accepted 1
@@ -357,6 +391,8 @@ proc model::fit {points l_nh} {
             $rms [expr {$rms_limit * $mean * 1e3}]]
     }
     dict set params cv_mid_ff [expr {[dict get $params cv_span_ff] / 2.0}]
+    set centre [dict get $params v_mid_v]
+    dict set params centre_held [expr {abs($centre - $lowest) < 1e-9 || abs($centre - $highest) < 1e-9}]
     dict set params rms_mhz $rms
     dict set params iterations $step
     return $params

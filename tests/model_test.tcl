@@ -68,6 +68,17 @@ check "comparison point from the fit" {
     format %.4f [model::frequency [model::fit [synthetic $truth $grid] 0.2094] 3 0.55]
 } [format %.4f [model::frequency $truth 3 0.55]]
 
+check "centre below the levels held at the lowest" {
+    set low [dict create l_nh 0.2094 c0_ff 690 cs_ff 26 cv_span_ff 70 v_mid_v 0.0 v_width_v 0.2]
+    set result [model::fit [synthetic $low $grid] 0.2094]
+    list [format %.4f [dict get $result v_mid_v]] [dict get $result centre_held] \
+        [format %.3f [model::frequency $result 3 0.55]] [format %.3f [model::frequency $low 3 0.55]]
+} "0.1000 1 12.017 12.017"
+
+check "centre within the levels not held" {
+    dict get [model::fit [synthetic $truth $grid] 0.2094] centre_held
+} "0"
+
 check "output swing and common mode averaged" {
     set points [list {swing 700 cm 0.8} {swing 900 cm 1.0}]
     set result [model::output $points]
