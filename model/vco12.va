@@ -14,20 +14,21 @@ module vco12(OUTP, OUTN, VTUNE, ADCW0, ADCW1, ADCW2, VDD, VSS);
     // ------------------------------------------------------------------ tank
     // Capacitances are per side, against the inductance of one half of the
     // line. c0 holds everything that no pin moves, the varactor's lower
-    // end included unless cv_mid is set apart from cv_span / 2.
+    // end included unless cv_mid is set apart from cv_span / 2. Defaults
+    // are the model bench's fit at the typical corner.
     parameter real l_h        = 0.2094e-9 from (0:inf);
-    parameter real c0_f       = 1.2e-12   from (0:inf);
-    parameter real cs_f       = 50e-15    from [0:inf);
-    parameter real cv_mid_f   = 60e-15    from [0:inf);
-    parameter real cv_span_f  = 120e-15   from [0:inf);
-    parameter real v_mid_v    = 0.55;
-    parameter real v_width_v  = 0.25      from (0:inf);
+    parameter real c0_f       = 730.2e-15 from (0:inf);
+    parameter real cs_f       = 29.48e-15 from [0:inf);
+    parameter real cv_mid_f   = 24.16e-15 from [0:inf);
+    parameter real cv_span_f  = 48.31e-15 from [0:inf);
+    parameter real v_mid_v    = 0.2664;
+    parameter real v_width_v  = 0.1375    from (0:inf);
 
     // ------------------------------------------------------------------ output
     // amp_vpp is the differential peak-to-peak swing into cload_f per side,
     // and rout_ohm is about the buffer's rppd load.
-    parameter real amp_vpp    = 0.8       from [0:inf);
-    parameter real out_cm_v   = 0.89;
+    parameter real amp_vpp    = 0.802     from [0:inf);
+    parameter real out_cm_v   = 0.889;
     parameter real rout_ohm   = 250       from (0:inf);
     parameter real cload_f    = 40e-15    from [0:inf);
 
