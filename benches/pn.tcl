@@ -271,10 +271,54 @@ foreach {label fm} $offsets {
     dict set results $label [list $tankterm $fmterm [expr {$tankterm + $fmterm}]]
 }
 
+# ------------------------------------------------------------------ model
+# The Verilog-A model takes the terms and gives its own Leeson figure at
+# each offset, at the frequency of its typical fit. Its tank term must
+# agree with the form above at that frequency, and the figures are the
+# model's tank term with the FM term added in power.
+
+set osdi [file join $root build model vco12.osdi]
+if {![file exists $osdi]} { fail "$osdi is missing (make model)" }
+set text "pn model terms\n.include $header\n\n"
+set names {}
+foreach {label fm} $offsets {
+    append text [format ".model terms_%s vco12 q_tank=%.6g p_signal_w=%.6g noise_factor=%.6g f_flicker_hz=%.6g offset_hz=%.6g\n" \
+        $label $q $power $factor $corner $fm]
+}
+append text "\nvdd    vdd    0  {vdd}\nvtune  vtune  0  $vtune\n"
+foreach bit {0 1 2} {
+    append text "vadcw$bit adcw$bit 0  [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]\n"
+}
+foreach {label fm} $offsets {
+    append text "n$label outp_$label outn_$label vtune adcw0 adcw1 adcw2 vdd 0 terms_$label\n"
+    append text "rp_$label outp_$label 0 1meg\nrn_$label outn_$label 0 1meg\n"
+    lappend names model_$label
+}
+append text "\n.control\npre_osdi $osdi\nset num_threads=1\nop\n"
+foreach {label fm} $offsets {
+    append text "let model_$label = @n$label\[pn_dbc\]\necho \"figure model_$label = \$&model_$label\"\n"
+}
+append text "let model_f0 = @n1meg\[freq_hz\]\necho \"figure model_f0 = \$&model_f0\"\n"
+lappend names model_f0
+append text ".endc\n.end"
+set model [simulate pn_model $text $names]
+
+foreach {label fm} $offsets {
+    lassign [dict get $results $label] tankterm fmterm total
+    set modelterm [expr {pow(10, [dict get $model model_$label] / 10.0)}]
+    set formterm [leeson::leeson $factor $temp $power [dict get $model model_f0] $q $fm $corner]
+    if {abs([leeson::dbc $modelterm] - [leeson::dbc $formterm]) > 0.01} {
+        fail [format "the model gives %.3f dBc/Hz at %s where the bench's form gives %.3f" \
+            [leeson::dbc $modelterm] $label [leeson::dbc $formterm]]
+    }
+    dict set results $label [list $modelterm $fmterm [expr {$modelterm + $fmterm}]]
+}
+
 # ------------------------------------------------------------------ figures
 
 puts "pn: model estimate from .noise, .ac and tank Q by Leeson's form, not a simulated"
 puts "pn: phase noise, since ngspice has no periodic noise analysis"
+puts "pn: the tank term is that of the Verilog-A model (model/vco12.va) at the terms below"
 puts "pn: ADCW $code, VTUNE $vtune V, [format %.2f $temp] K"
 if {$trend < 0.95} {
     puts "pn: the tank amplitude is still falling, to [format %.2f $trend] of its first period by the end of"
@@ -287,6 +331,7 @@ proc figure {name format value} {
 
 figure rppd_noise_ratio      %.4f $rppdratio
 figure f0_ghz                %.4f [expr {$f0 / 1e9}]
+figure model_f0_ghz          %.4f [expr {[dict get $model model_f0] / 1e9}]
 figure tank_diff_peak_v      %.4f $amplitude
 figure amplitude_trend       %.4f $trend
 figure gate_offset_mv        %.2f [expr {([dict get $tank gate_mid] - $vtune) * 1000}]

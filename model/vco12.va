@@ -41,10 +41,11 @@ module vco12(OUTP, OUTN, VTUNE, ADCW0, ADCW1, ADCW2, VDD, VSS);
     parameter real c_state_f  = 1e-12     from (0:inf);
 
     // ------------------------------------------------------------------ Leeson terms
-    parameter real q_tank       = 9       from (0:inf);
-    parameter real p_signal_w   = 0.6e-3  from (0:inf);
-    parameter real noise_factor = 4       from [1:inf);
-    parameter real f_flicker_hz = 300e3   from [0:inf);
+    // Defaults are the pn bench's terms at the typical corner.
+    parameter real q_tank       = 9.99    from (0:inf);
+    parameter real p_signal_w   = 1.259e-3 from (0:inf);
+    parameter real noise_factor = 5.23    from [1:inf);
+    parameter real f_flicker_hz = 1.56e6  from [0:inf);
     parameter real offset_hz    = 1e6     from (0:inf);
 
     (* desc = "oscillation frequency", units = "Hz" *)
