@@ -41,11 +41,23 @@ proc run_folder {bench} {
     return [file join $work $bench spec $bench typical]
 }
 
+# A deck's output is run.log, a command's command.log.
+proc run_log {bench} {
+    foreach name {run.log command.log} {
+        set path [file join [run_folder $bench] $name]
+        if {[file exists $path]} {
+            set handle [open $path]
+            set text [read $handle]
+            close $handle
+            return $text
+        }
+    }
+    fail "the $bench run left no log"
+}
+
 # name = number lines of one run's log
 proc figures {bench} {
-    set handle [open [file join [run_folder $bench] run.log]]
-    set text [read $handle]
-    close $handle
+    set text [run_log $bench]
     set values [dict create]
     foreach {-> name value} [regexp -all -line -inline {^(\w+)\s*=\s*(\S+)$} $text] {
         if {[string is double -strict $value]} { dict set values $name $value }
@@ -67,7 +79,8 @@ proc gnuplot {name script} {
     puts $handle "set terminal pngcairo size 720,420 font 'sans,10'"
     puts $handle "set output '$png'"
     puts $handle "set grid"
-    puts $handle "set label 100 '$stamp' at screen 0.99,0.015 right font 'sans,7'"
+    puts $handle "set bmargin 5"
+    puts $handle "set label 100 '$stamp' at screen 0.01,0.02 left font 'sans,7'"
     puts $handle $script
     close $handle
     if {[catch {exec gnuplot $file 2>@1} message]} { fail "gnuplot $name: $message" }
@@ -117,9 +130,7 @@ for {set code 0} {$code < 8} {incr code} {
         incr count
     }
 }
-set handle_log [open [file join [run_folder model] run.log]]
-set log [read $handle_log]
-close $handle_log
+set log [run_log model]
 foreach {-> code vtune freq} [regexp -all -line -inline \
         {^grid point: ADCW (\d), VTUNE ([\d.]+) V, transistors ([\d.]+) GHz} $log] {
     puts $handle "$vtune $freq"
@@ -136,7 +147,8 @@ set ylabel 'frequency (GHz)'
 set xrange [0:1.1]
 set key top right
 set label 1 'ADCW 0' at 0.12,12.86
-set label 2 'ADCW 7' at 0.86,11.0
+set label 2 'ADCW 7' at 0.86,10.98
+set yrange [10.9:13]
 plot '%LINES%' using 1:2 with lines lw 1.5 lc rgb '#1f4e9c' title 'model, fitted at typical', \
      '%MARKS%' using 1:2 with points pt 7 ps 1 lc rgb '#c0392b' title 'transistors (tune and model benches)', \
      11.6 with lines dt 2 lc rgb '#555555' notitle, \
