@@ -251,7 +251,7 @@ append body "setplot noise1\nset filetype=ascii\nwrite baseband.raw\n"
 append body "let points = length(frequency)\necho \"figure points = \$&points\""
 simulate baseband [deck "baseband noise of the core devices" 1 $body] points
 if {[catch {
-    lassign [leeson::referred [leeson::read_raw baseband.raw] n.xdut.xcore.*.nsg13_lv_nmos] \
+    lassign [leeson::referred [raw::read baseband.raw] n.xdut.xcore.*.nsg13_lv_nmos] \
         frequencies densities devices
     set corner [leeson::flicker_corner $frequencies $densities $density]
 } message]} {

@@ -5,6 +5,8 @@
 # A kit device is an X instance of a subcircuit that the netlist does not
 # define (the kit's models do). cparasitic is a wire load, not a device.
 
+source [file join [file dirname [file normalize [info script]]] raw.tcl]
+
 namespace eval stress {
     variable wire_loads {cparasitic}
 }
@@ -155,49 +157,13 @@ proc stress::devices {lines} {
 
 # ngspice ASCII raw file: dict of lower-case node name -> list of values.
 proc stress::read_raw {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-
-    if {![regexp {No\. Variables:\s*(\d+)} $text -> count]} {
-        error "$path: no variable count"
-    }
-    if {![regexp {No\. Points:\s*(\d+)} $text -> points]} {
-        error "$path: no point count"
-    }
-    set start [string first "Variables:\n" $text]
-    set values [string first "Values:\n" $text]
-    if {$start < 0 || $values < 0} { error "$path: not an ASCII raw file" }
-
-    set names {}
-    foreach line [split [string range $text [expr {$start + 11}] [expr {$values - 1}]] \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} { continue }
-        if {[llength $words] < 3} { error "$path: bad variable line '$line'" }
-        set name [string tolower [lindex $words 1]]
-        regexp {^v\((.*)\)$} $name -> name
-        lappend names $name
-    }
-    if {[llength $names] != $count} { error "$path: $count variables announced, [llength $names] read" }
-
-    set numbers [regexp -all -inline {\S+} [string range $text [expr {$values + 8}] end]]
-    set stride [expr {$count + 1}]
-    if {[llength $numbers] != $points * $stride} {
-        error "$path: expected [expr {$points * $stride}] numbers, read [llength $numbers]"
-    }
     set waves [dict create]
-    for {set column 0} {$column < $count} {incr column} {
-        set list {}
-        for {set row 0} {$row < $points} {incr row} {
-            set index [expr {$row * $stride}]
-            if {[lindex $numbers $index] != $row} { error "$path: point $row out of order" }
-            set value [lindex $numbers [expr {$index + 1 + $column}]]
-            if {![string is double -strict $value]} { error "$path: '$value' is not a number" }
-            lappend list $value
-        }
-        dict set waves [lindex $names $column] $list
+    dict for {name values} [raw::read $path] {
+        set name [string tolower $name]
+        regexp {^v\((.*)\)$} $name -> name
+        dict set waves $name $values
     }
-    if {$points < 2} { error "$path: fewer than two points" }
+    if {[llength [lindex [dict values $waves] 0]] < 2} { error "$path: fewer than two points" }
     return $waves
 }
 

@@ -124,29 +124,29 @@ foreach row $rows {
 set good [write_case baseband.raw $raw]
 
 check raw_names {
-    set waves [leeson::read_raw $good]
+    set waves [raw::read $good]
     list [dict exists $waves {onoise_n.x1.xr.nr1_body 1/f noise}] \
         [dict exists $waves onoise_n.x1.xcore.xm1.nsg13_lv_nmos_flicker#2] [dict size $waves]
 } {1 1 9}
-check raw_garbled {leeson::read_raw [write_case garbled.raw [string map {6.0000000000e-11 6.0O00000000e-11} $raw]]} \
+check raw_garbled {raw::read [write_case garbled.raw [string map {6.0000000000e-11 6.0O00000000e-11} $raw]]} \
     {error: *'6.0O00000000e-11' is not a number}
-check raw_short {leeson::read_raw [write_case short.raw [string map {"No. Points: 3" "No. Points: 4"} $raw]]} \
+check raw_short {raw::read [write_case short.raw [string map {"No. Points: 3" "No. Points: 4"} $raw]]} \
     {error: *expected 40 numbers, read 30}
-check raw_complex {leeson::read_raw [write_case complex.raw [string map {"Flags: real" "Flags: complex"} $raw]]} \
+check raw_complex {raw::read [write_case complex.raw [string map {"Flags: real" "Flags: complex"} $raw]]} \
     {error: *complex data, expected real}
-check raw_not_raw {leeson::read_raw [write_case text.raw "figure points = 36\n"]} {error: *no variable count}
+check raw_not_raw {raw::read [write_case text.raw "figure points = 36\n"]} {error: *no variable count}
 
 check referred_sum {
-    lassign [leeson::referred [leeson::read_raw $good] n.x1.xcore.*.nsg13_lv_nmos] frequencies sums count
+    lassign [leeson::referred [raw::read $good] n.x1.xcore.*.nsg13_lv_nmos] frequencies sums count
     list [lmap f $frequencies {expr {int($f)}}] $count [near [lindex $sums 0] 6.25e-22 1e-9] [near [lindex $sums 1] 2.5e-21 1e-9] \
         [near [lindex $sums 2] 5.625e-21 1e-9]
 } {{1000 10000 100000} 2 ok ok ok}
-check referred_no_device {leeson::referred [leeson::read_raw $good] n.x1.xcore.*.nsg13_hv_nmos} \
+check referred_no_device {leeson::referred [raw::read $good] n.x1.xcore.*.nsg13_hv_nmos} \
     {error: noise data: no device matches*}
-check referred_twice {leeson::referred [leeson::read_raw $good] n.x1.xcore.xm1.nsg13_lv_nmos_flicker*} \
+check referred_twice {leeson::referred [raw::read $good] n.x1.xcore.xm1.nsg13_lv_nmos_flicker*} \
     {error: noise data: device *#2 given twice}
 check referred_no_total {
-    set waves [leeson::read_raw $good]
+    set waves [raw::read $good]
     dict unset waves inoise_spectrum
     leeson::referred $waves *
 } {error: noise data: no vector inoise_spectrum}
