@@ -149,16 +149,19 @@ section 13.
 ==============
 
 The figures of this section come from the sign-off runs of a clean-clone
-``.ci/run`` of commit 11c51b2 on 2026-12-24 (``signoff run
+``.ci/run`` of commit 7b1570d on 2026-12-24 (``signoff run
 signoff/vco12.toml`` and ``signoff run signoff/vco12_crossings.toml``).
+The first ended SIGNOFF PASS.
 The first covers the five corners of the specification: typical (tt,
 1.2 V, 27 C), slow_cold and slow_hot (ss, wcs passives, 1.08 V),
 fast_cold and fast_hot (ff, bcs passives, 1.32 V). Each figure is the
 worst over the corners that its row covers, at the corner named. Every
 bench simulates the core as extracted from its layout, with the other
 blocks as schematics, and the comparator bench holds the comparator and a
-detector replica alone. The Verilog-A model and its phase-noise estimate
-are not built yet.
+detector replica alone. The model rows compare the Verilog-A model with
+the extracted core, the phase noise is a model estimate (section 8), the
+logic rows come from the sequencer RTL in Icarus and the flow rows from
+the routed sequencer.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +199,7 @@ are not built yet.
      - extracted, tune bench
    * - startup, EN to 90% amplitude
      - at most 10 ns
-     - 8.67 ns
+     - 8.84 ns
      - slow_hot
      - extracted, startup bench
    * - supply_current
@@ -239,31 +242,46 @@ are not built yet.
      - 1.433 V
      - slow_cold
      - extracted, stress bench
-   * - model_agreement
+   * - model_agreement, model against transistors at ADCW 3, VTUNE 0.55 V
      - at most 1%
-     - not built yet
-     -  
-     - model
-   * - phase_noise
+     - 0.115%
+     - slow_hot
+     - model against extracted core, model bench
+   * - phase_noise, at 1 MHz
      - at most -95 dBc/Hz
-     - not built yet
+     - -105.08 dBc/Hz
      - typical
-     - model estimate
+     - model estimate, extracted core, pn bench
    * - phase_noise_stretch (stretch)
      - at most -100 dBc/Hz
-     - not built yet
+     - -105.08 dBc/Hz
      - typical
-     - model estimate
-   * - logic_bench, logic_reset
+     - model estimate, pn bench
+   * - logic_bench, failing cases
      - 0
-     - not built yet
-     -  
-     - Icarus
-   * - flow_routing and the four slack rows
-     - 0 violations, no negative slack
-     - not built yet
-     -  
-     - OpenROAD
+     - 0
+     - 
+     - RTL in Icarus, logic bench
+   * - logic_reset, unknown output bits
+     - 0
+     - 0
+     - 
+     - RTL in Icarus, logic bench
+   * - flow_routing, route violations
+     - 0
+     - 0
+     - 
+     - routed sequencer, flow bench
+   * - flow_setup_slow, flow_hold_slow
+     - at least 0 ns
+     - 4.632 ns, 0.374 ns
+     - slow
+     - routed sequencer, flow bench
+   * - flow_setup_fast, flow_hold_fast
+     - at least 0 ns
+     - 5.364 ns, 0.098 ns
+     - fast
+     - routed sequencer, flow bench
    * - startup_noise (own row), noise source over .noise
      - at most 1
      - 0.887
@@ -331,7 +349,8 @@ ff_wcs_hot_low (ff, wcs, 1.08 V, 125 C) and ff_wcs_cold_high (ff, wcs,
 
 The detector margins without mismatch at ADCW 7 and VTUNE 0.1 V are given
 below, from single ``signoff sim signoff/vco12.toml detect --samples 0``
-runs of the same commit (extracted core). The disabled margin does not
+runs of commit 11c51b2 (extracted core), whose detect circuit the later
+commits leave unchanged. The disabled margin does not
 depend on the MOS corner, so it is least at 1.08 V and 125 C, at slow_hot
 and at ff_wcs_hot_low alike.
 
@@ -373,7 +392,7 @@ The bands are listed below at the typical corner and at the two crossings
 of MOS against passives where the plan lies highest (ss MOS, bcs
 passives, 1.08 V, 125 C) and lowest (ff MOS, wcs passives, 1.32 V,
 -40 C). Each band spans VTUNE 1.0 V (bottom) to 0.1 V (top). The typical
-figures come from the tune bench of the clean-clone CI run of 11c51b2,
+figures come from the tune bench of the clean-clone CI run of 7b1570d,
 and the crossings from the tune bench of ``make crossings`` at commit
 564392e, all on the extracted core.
 
@@ -551,6 +570,187 @@ at commit 016ec88, routed layout of the sequencer).
 
 Detailed routing ends with no violation. The cells cover 1448 um2 of a
 9939 um2 die at 30% utilisation.
+
+7. Model
+========
+
+model/vco12.va is a Verilog-A model of the macro, compiled by OpenVAF in
+``make build``. Its frequency follows the tank:
+
+.. math::
+
+   f = \frac{1}{2 \pi \sqrt{L \, (C_0 + n \, C_s + C_v)}}, \qquad
+   C_v = C_{v,mid} + \frac{C_{v,span}}{2} \tanh\frac{V_{TUNE} - V_{mid}}{V_{width}}
+
+L is the 0.2094 nH of one half of the line (spice/tank_line.spice), n is
+the number of strip groups on, decoded from the ADCW pins, and the
+capacitances are per side. The fit holds C_v,mid at half the span, so C_0
+includes the lower end of the varactor. The oscillator is a pair of
+quadrature states built with ddt() and an amplitude-regulating term, since
+OpenVAF supports continuous-time models only. OUTP and OUTN leave through
+250 ohm with the fitted swing into 40 fF per side, so a doubler model can
+load them. The Leeson terms (tank Q, carrier power, noise factor and
+flicker corner) are parameters, and the model reports its phase noise at
+a given offset as an operating-point value (pn_dbc).
+
+The model bench fits C_0, C_s, the span, centre and width of the C-V law
+and the swing at each corner from ten transistor points with settled
+varactor gates. The points lie on ADCW 1, 2, 4 and 5, with four VTUNE
+levels on each of ADCW 2 and ADCW 4, and none lies at ADCW 3 or at VTUNE
+0.55 V. A transient of the model is
+then compared with the transistors at that point. The table gives the fit
+and the agreement at each corner from the sign-off run of a clean-clone ``.ci/run`` of commit 7b1570d (``signoff run signoff/vco12.toml``) (model against the
+extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 9 10 8 7 8 9 8 8 7
+
+   * - Corner
+     - Error (%)
+     - Model (GHz)
+     - Transistors (GHz)
+     - C0 (fF)
+     - Cs (fF)
+     - Cv span (fF)
+     - Vmid (V)
+     - Vwidth (V)
+     - Swing (mVpp)
+     - rms (MHz)
+   * - typical
+     - 0.089
+     - 11.816
+     - 11.826
+     - 730.2
+     - 29.48
+     - 48.31
+     - 0.266
+     - 0.138
+     - 802
+     - 4.69
+   * - slow_cold
+     - 0.084
+     - 11.652
+     - 11.662
+     - 744.3
+     - 33.23
+     - 49.13
+     - 0.362
+     - 0.126
+     - 766
+     - 5.17
+   * - slow_hot
+     - 0.115
+     - 11.661
+     - 11.674
+     - 735.3
+     - 33.64
+     - 54.56
+     - 0.243
+     - 0.169
+     - 597
+     - 5.57
+   * - fast_cold
+     - 0.063
+     - 11.949
+     - 11.957
+     - 727.6
+     - 25.53
+     - 42.98
+     - 0.257
+     - 0.116
+     - 858
+     - 4.22
+   * - fast_hot
+     - 0.065
+     - 12.030
+     - 12.038
+     - 693.4
+     - 26.19
+     - 64.37
+     - 0.100 (held)
+     - 0.202
+     - 649
+     - 4.27
+
+The plot shows the model at typical against the transistor points of the
+tune bench (band edges) and the model bench (grid and comparison point),
+from ``make plots``.
+
+.. image:: tuning.png
+   :width: 80%
+
+At fast_hot the step of the C-V law lies at or below the lowest grid level
+of 0.1 V, so the fit holds its centre at that level. The rms column is the
+fit's residual over the ten grid points. The model's amplitude is one
+value for all codes, the mean of the grid points, while the transistors
+swing 743 to 864 mVpp across the codes at typical.
+
+8. Phase-noise estimate
+=======================
+
+ngspice has no periodic noise analysis, so the phase noise is a model
+estimate in Leeson's form, with its terms taken from block simulations by
+the pn bench at ADCW 3 and VTUNE 0.55 V on the extracted core:
+
+.. math::
+
+   L(f_m) = 10 \log_{10}\left[ \frac{2 F k T}{P_s}
+   \left(1 + \left(\frac{f_0}{2 Q f_m}\right)^2\right)
+   \left(1 + \frac{f_c}{f_m}\right)
+   + \frac{K_{VCO}^2 \, S_v(f_m)}{2 f_m^2} \right]
+
+The tank Q and its parallel resistance come from an .ac of the tank with
+all its loads and the tails disabled, so that the pair adds its
+capacitance and losses but no negative resistance. The carrier power is
+the settled differential tank amplitude squared over twice that
+resistance. The noise factor is the noise current across the tank in
+.noise of the biased circuit over that of the resistance alone, and the
+flicker corner is the offset at which the 1/f part of the core devices'
+noise, referred to the tank, equals the white noise at the carrier. The
+last term is the FM noise of the VTUNE source resistance and the varactor
+bias resistors through the tuning gain measured between 0.50 and 0.60 V.
+The bench hands the terms to the Verilog-A model, whose pn_dbc gives the
+first term, and checks it against its own form within 0.01 dB. The
+thermal noise of an rppd resistor in .noise is checked against 4kTR on
+every run. The table gives the terms at typical from the sign-off run of a clean-clone ``.ci/run`` of commit 7b1570d (``signoff run signoff/vco12.toml``) (model
+estimate, extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Term
+     - Value
+   * - Frequency f0 (transistors), model frequency
+     - 11.826 GHz, 11.818 GHz
+   * - Tank Q, parallel resistance (differential)
+     - 9.99, 318.1 ohm
+   * - Differential tank amplitude (peak), carrier power Ps
+     - 0.895 V, 1.26 mW (1.0 dBm)
+   * - Noise factor F
+     - 5.23 (7.2 dB)
+   * - Flicker corner fc
+     - 1.56 MHz
+   * - Tuning gain KVCO
+     - -109 MHz/V
+   * - Tank term and FM term at 1 MHz
+     - -105.11 dBc/Hz, -127.50 dBc/Hz
+   * - L(100 kHz), L(1 MHz), L(10 MHz)
+     - -76.99, -105.08, -128.52 dBc/Hz
+
+The estimate meets the limit of -95 dBc/Hz at 1 MHz and the stretch row
+of -100 dBc/Hz. The tail mirror outputs MT1 and MT2 give nearly all of
+the 1/f noise referred to the tank, and the flicker term raises L(1 MHz)
+by about 4 dB. .noise works about the DC operating point, so noise that
+only the running oscillation folds to the carrier (tail noise near twice
+the carrier, for example) is not in the estimate. The resonance of the
+tank with the tails off lies at 12.04 GHz against 11.83 GHz running, and
+the Q leaves out the running pair's output conductance, so it is slightly
+high.
+
+.. image:: phase_noise.png
+   :width: 80%
 
 9. Blocks
 =========
@@ -764,7 +964,7 @@ the tail headroom at 1.08 V and -40 C on the extracted core. The core
 bench runs it with the tank line, core_passives, the buffer and the
 detector around the core, at ADCW 7 and VTUNE 0.1 V. The table gives the
 figures of ``signoff run signoff/vco_core.toml`` in the clean-clone CI run
-of 11c51b2, from the extracted layout.
+of 7b1570d, from the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -793,7 +993,7 @@ instead of 1.7 mA.
 The drawn core lowers every band. The table compares the tune bench at
 the typical corner on the schematic core
 (``signoff sim signoff/vco12.toml tune --corner typical --schematic``) and
-on the extracted core (clean-clone CI run of 11c51b2), both with the band
+on the extracted core (clean-clone CI run of 7b1570d), both with the band
 plan that is centred on the extraction. The schematic core carries no wire
 loads inside the core.
 
@@ -871,6 +1071,14 @@ sign-off tool runs. The table lists what each one holds.
    * - stress
      - whole circuit at 1.32 V, every terminal pair of every kit device
      - v_max
+   * - model
+     - RF part at ten grid points and at ADCW 3, VTUNE 0.55 V, then the
+       Verilog-A model at that point
+     - freq_err_pct, the fitted parameters
+   * - pn
+     - RF part at ADCW 3, VTUNE 0.55 V: .ac of the tank with the tails
+       off, .noise of the biased circuit, three settled transients
+     - l_1mhz_dbc, l_100khz_dbc, l_10mhz_dbc and the Leeson terms
    * - logic
      - sequencer RTL in Icarus around a behavioural model of the bands and
        the comparator (15 cases), and a reset test from unknown inputs
@@ -880,6 +1088,12 @@ sign-off tool runs. The table lists what each one holds.
        corners
      - route_violations, setup, hold, recovery and removal slack at each
        corner
+
+The plot shows the start of the startup bench at typical (whole circuit,
+extracted core), from ``make plots``.
+
+.. image:: startup.png
+   :width: 80%
 
 Devices are silent in transient, so the tank line carries a seeded
 Gaussian noise current sized to its own loss at -40 C. The tanknoise bench
@@ -962,6 +1176,48 @@ checks each output bit alone for X or Z, 576 times in all: with every
 other input unknown, across CLK edges, with CLK itself unknown, over 30
 clocked cycles with TEST high, and over all 32 patterns of TEST, CMP and
 ADCW. The count of unknown bits is logic.reset_unknowns.
+
+12. Planted faults
+==================
+
+Each planted fault is a patch that the sign-off tool applies to a copy of
+the project, rebuilds and runs against one row, and its first lines say
+that it is a deliberate test bug. The table lists them with the result of
+the clean-clone CI run of commit 7b1570d.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 18 22
+
+   * - Fault
+     - Slip
+     - Row
+     - Result
+   * - buffer_load
+     - a load resistor of the output buffer drawn 16 um long instead of
+       1.6 um
+     - function_corners
+     - caught, 0 mVpp at all five corners
+   * - tail_fingers
+     - the tail mirror outputs MT1 and MT2 entered with 2 units where 20
+       are meant, in the schematic and the layout alike, so the
+       oscillation dies away
+     - phase_noise (model estimate)
+     - caught, -75.58 dBc/Hz
+   * - sequencer_step
+     - the band code taken from cycle[2:0] instead of cycle[3:1], so the
+       sequencer steps every cycle
+     - logic_bench
+     - caught, 14 failing cases
+   * - core_via (vco_core)
+     - the via3 from the mirror drain riser to the source strap of ME1
+       left out of the layout
+     - lvs
+     - open while the LVS item is (section 10.4)
+   * - core_nbulay (vco_core)
+     - the generator's nBuLay left unwidened
+     - drc
+     - caught, four nmosi.d errors of the kit's DRC deck
 
 13. Crossed corners
 ===================

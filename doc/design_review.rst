@@ -32,7 +32,7 @@ the datasheet (extracted core).
        mid-point, ring at VDD. A of 0.62 V or less at fast_cold.
      - Row device_stress (stress bench, every terminal of every kit device
        at 1.32 V): met, 1.433 V worst (slow_cold, clean-clone CI run of
-       11c51b2, extracted core). LVS of the drawn core with its isolbox
+       7b1570d, extracted core). LVS of the drawn core with its isolbox
        stands as tool row vco_core:lvs:vco_core, and make isolbox matches
        the isolbox.
    * - 2
@@ -43,7 +43,7 @@ the datasheet (extracted core).
        an equal-unit rppd divider (25 and 3 units), replica base at VTH.
      - Rows device_stress, selftest_running and selftest_disabled at every
        corner: met, masks 255 and 0 at every corner and stress 1.433 V
-       (clean-clone CI run of 11c51b2, extracted core).
+       (clean-clone CI run of 7b1570d, extracted core).
    * - 3
      - Detector margin ignores peak rectification and coupling loss:
        DET - REF of 38 to 79 mV at A = 0.35 V and k = 0.73.
@@ -56,7 +56,7 @@ the datasheet (extracted core).
        disabled), and at slow_hot and ff/wcs 1.08 V 125 C (own rows
        selftest_mismatch_slow_hot and selftest_mismatch_crossing), with
        52.5 mV or more running and 62.2 mV or more disabled (clean-clone
-       CI run of 11c51b2, extracted core). The 100 mV of the fix is not
+       CI run of 7b1570d, extracted core). The 100 mV of the fix is not
        held on the extracted core: without mismatch the least margins are
        63.4 mV running and 73.7 mV disabled at slow_hot
        (doc/failures.rst, 2.11). The comparator offset is 11.2 mV at 3
@@ -73,9 +73,9 @@ the datasheet (extracted core).
      - major
      - NBIAS stays biased, EN closes a series switch in each core and
        buffer tail.
-     - Row startup at every corner: met, 8.67 ns worst (slow_hot). Row
+     - Row startup at every corner: met, 8.84 ns worst (slow_hot). Row
        tail_headroom at 1.08 V and -40 C: met, 110.2 mV worst (slow_cold).
-       Both from the clean-clone CI run of 11c51b2, extracted core.
+       Both from the clean-clone CI run of 7b1570d, extracted core.
    * - 6
      - A varactor span of 1.6 band steps leaves 33 MHz of overlap at the
        low codes after a 25% drift.
@@ -83,7 +83,7 @@ the datasheet (extracted core).
      - Span of 1.75 steps or more at ADCW 6 to 7 (2.1 steps at typical).
      - Row band_overlap at every corner, and the tune bench prints each
        adjacent overlap: met, 59.0 MHz worst (fast_hot), and 54.2 MHz at
-       ff/wcs 1.08 V 125 C (clean-clone CI run of 11c51b2, extracted
+       ff/wcs 1.08 V 125 C (clean-clone CI run of 7b1570d, extracted
        core).
    * - 7
      - Tune and detect benches without the next stage's load read 40 to
@@ -93,9 +93,10 @@ the datasheet (extracted core).
        detector with its VTH bias, comparator); the detect bench holds the
        buffer and its loads.
      - Tuning rows at every corner: met, 11.333 GHz low (fast_hot) and
-       12.691 GHz high (slow_cold) (clean-clone CI run of 11c51b2,
-       extracted core). Model agreement: the model is not built yet
-       (pending model_agreement).
+       12.691 GHz high (slow_cold) (clean-clone CI run of 7b1570d,
+       extracted core). The model bench fits on the same loaded circuit
+       and meets model_agreement at every corner, 0.115% worst
+       (slow_hot).
 
 2. Cases from a second review
 =============================
@@ -199,9 +200,48 @@ run that made them.
        CPU-minutes a corner, both with trapezoidal steps. Self-test bench
        that enables the core only around each decision, 4.7 to 5.8
        CPU-minutes a corner (doc/failures.rst, 3.8 to 3.10).
-     - Clean-clone .ci/run of 11c51b2: 14 min 19 s wall and 94.3
-       CPU-minutes on 8 cores, with each bench's share in the README. The
-       model fit, the pn bench and the flow are not in it yet.
+     - Clean-clone .ci/run of 7b1570d, with the model fit, the pn and
+       logic benches, the flow and all five planted faults: 20 min 15 s
+       wall and 122.5 CPU-minutes of user time on 8 cores, with each
+       bench's share in the README.
+   * - 12
+     - All inputs start unknown with RST_N low, and THERM decodes the
+       unknown ADCW, so the reset test reads seven unknown THERM bits.
+     - major
+     - RST_N gates every THERM bit and SO, so THERM holds code 0 and SO is
+       low while RST_N is low. RST_N must be high in normal mode
+       (datasheet, sections 3 and 6).
+     - Row logic_reset: 0 unknown bits in 576 checks, and row logic_bench
+       with case reset_mid_pass: 0 failing cases (logic bench, clean-clone
+       CI run of 7b1570d, RTL in Icarus). The reset test counted 70
+       unknown bits on the earlier sequencer (doc/failures.rst, 3.12).
+   * - 13
+     - A two-stage synchroniser on the release of TEST starts each pass
+       two cycles late, so the self-test bench reads code 3 where it
+       expects code 0 and three rows fail at every corner.
+     - major
+     - No synchroniser. TEST and RST_N clear the sequencer
+       asynchronously, and their release is timed as recovery and removal
+       with input delays of 2.0 ns (max) and 0 ns (min) against CLK.
+     - Flow bench (routed sequencer, 5% derate): recovery 6.114 ns and
+       removal 0.922 ns at the slow corner, 7.149 ns and 0.323 ns at the
+       fast corner, no violation in routing. The selftest rows read 255, 0
+       and 127 at all five corners (clean-clone CI run of 7b1570d,
+       extracted core).
+   * - 14
+     - A model fit with one step for each strip group, on a grid without
+       ADCW 3, cannot tell group 3 from group 4 and is singular.
+     - major
+     - One capacitance for each group on, a tanh C-V law, and a grid of
+       ten points on ADCW 1, 2, 4 and 5 with four VTUNE levels on each of
+       ADCW 2 and 4. C0 and the varactor's mid value enter the frequency
+       only as a sum, so the fit holds the mid value at half the span,
+       and it keeps the C-V centre within the grid's VTUNE levels
+       (doc/failures.rst, 6.1).
+     - Row model_agreement at every corner: 0.115% worst (slow_hot), model
+       against extracted core (model bench, clean-clone CI run of
+       7b1570d). tests/model_test.tcl refuses a grid on one code or one
+       VTUNE level as singular.
    * - R4
      - The tune, tail, detect and tanknoise benches repeat one RF-part
        fixture, so a change to it can miss a bench.
@@ -265,7 +305,7 @@ fix and the run that covers it, with that run's result.
        signoff/vco_core.toml. core_via and its tool row stay.
      - ``signoff run signoff/vco_core.toml``: core_nbulay caught, with
        four nmosi.d faults reported by the kit's DRC deck on the patched
-       copy. In the clean-clone CI run of 11c51b2 the faults item of
+       copy. In the clean-clone CI run of 7b1570d the faults item of
        vco_core reads 1 of 2 passed, core_nbulay caught and core_via open
        on its tool row.
    * - 17
@@ -286,7 +326,7 @@ fix and the run that covers it, with that run's result.
        on the schematic" in a configuration of kind models, so the
        datasheet's section on the crossings states which netlist each
        block was.
-     - Datasheet, section 8.
+     - Datasheet, section 13.
    * - 19
      - The main bench read the frequency from 10.2 to 16 ns while the
        varactor gates were still recovering from the enable step (time
@@ -299,11 +339,12 @@ fix and the run that covers it, with that run's result.
        the noise source off, and reads 48 periods from 11.5 ns with
        trapezoidal 0.5 ps steps (doc/failures.rst, 3.11). The two-run
        method of the tune deck cannot serve a deck with d_cosim, which
-       starts only once a run. The model fit and the phase-noise bench
-       are not built yet and must read settled gates too.
+       starts only once a run. The model and pn benches have no d_cosim
+       and read their transistor points with the two-run method of the
+       tune deck.
      - ``signoff sim signoff/vco12.toml main --corner typical``: 11.8270
        GHz, with the gates at 0.561 and 0.558 V. A copy that reads from
        35.5 ns: 11.8271 GHz, gates at 0.552 V, so 0.1 MHz apart (extracted
-       core). Clean-clone CI run of 11c51b2: function_typical 11.827 GHz,
+       core). Clean-clone CI run of 7b1570d: function_typical 11.827 GHz,
        and fault buffer_load still caught (function_corners 0 mVpp at
-       every corner).
+       every corner). model_agreement 0.115% worst (slow_hot).

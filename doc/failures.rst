@@ -423,3 +423,45 @@ the note says otherwise. No row of the specification is missed by them.
   drawn core it fell to about 1.24 (note 1.10). The redrawn core and the
   band plan of notes 1.12 and 1.13 bring it to about 1.33 on the extracted
   core.
+
+5.6 Flicker corner
+  The pn bench puts the flicker corner at 1.56 MHz at typical, against
+  300 kHz or less in the plan. At 1 MHz nearly all of the core's 1/f
+  noise referred to the tank comes from the tail mirror outputs MT1 and
+  MT2, and the flicker term raises L(1 MHz) by about 4 dB, to
+  -105.08 dBc/Hz. Longer or larger mirror output devices would lower it,
+  and were not tried because both phase-noise rows are met.
+
+6. Model and phase noise
+========================
+
+6.1 Model fit at fast_hot
+  The first fit stopped after 200 iterations without converging at
+  fast_hot, because the step of the C-V law lies at or below the lowest
+  grid level of 0.1 V there, and the flank alone cannot separate the
+  centre from the span. The fit now keeps the centre within the grid's
+  VTUNE levels and says so when it holds it there. It then converges in
+  10 iterations with an rms of 4.27 MHz.
+
+6.2 Model read before its state settled
+  A transient of the model read up to 0.2% high until its quadrature
+  state had settled. The model deck reads 20 periods from 2 ns, where
+  readings from 2 ns and from 4 ns agree within 0.01% of the model's own
+  law.
+
+6.3 Leeson terms at a stopped oscillator
+  With the planted tail_fingers fault the tank dies away, and its
+  frequency moves from that of the model's typical fit. The model's
+  Leeson figure then differed from the pn bench's own form by 0.1 dB at
+  100 kHz, which the bench's agreement check refused. The check now
+  evaluates the bench's form at the model's own frequency, within
+  0.01 dB, and the figure is the model's.
+
+6.4 Stopping slip and its figure
+  In runs on edited copies of the extracted core (outside the project),
+  a tail mirror output with 6 of its 20 units still oscillated at about
+  0.24 V and read -98.2 dBc/Hz, inside the limit, and with 2 to 5 units
+  the oscillation died away. The planted fault therefore leaves 2 units,
+  and the pn bench reads the carrier power of the decaying tank, says so
+  in its output, and still prints a figure.
+

@@ -15,7 +15,10 @@ schematics on the kit's devices, the levels above are hand-written SPICE,
 and the self-test sequencer is SystemVerilog, simulated with the analog
 blocks under ngspice's d_cosim in Icarus. The core (pair, varactors, tail
 mirror and switches) is drawn in Magic from the kit's device generators,
-and every bench simulates its extraction.
+and every bench simulates its extraction. A Verilog-A model carries the
+frequency against VTUNE and ADCW, the amplitude and the Leeson terms,
+fitted at each corner from transistor runs, and the sequencer goes
+through the kit's stock OpenROAD flow.
 
 ```
               VDD (centre tap)
@@ -40,36 +43,46 @@ and every bench simulates its extraction.
 The table gives the worst figure of each row of the specification, and of
 the project's own rows, over the corners that the row covers. The figures
 come from the `signoff run signoff/vco12.toml` of a clean-clone `.ci/run`
-of commit 11c51b2 on 2026-12-24, which simulated the extracted core (Magic, flattened, with
-the isolbox added back) and the schematics of the other blocks at typical,
-slow_cold, slow_hot, fast_cold and fast_hot. The Verilog-A model is not
-built yet.
+of commit 7b1570d on 2026-12-24, which ended SIGNOFF PASS. It simulated
+the extracted core (Magic, flattened, with the isolbox added back) and the
+schematics of the other blocks at typical, slow_cold, slow_hot, fast_cold
+and fast_hot. The model rows compare the Verilog-A model with the
+extracted core, the phase noise is a model estimate, the logic rows come
+from the sequencer RTL in Icarus and the flow rows from the routed
+sequencer.
 
-| Row | Limit | Worst, extracted core | Corner |
-|---|---|---|---|
-| tuning_low, lowest frequency (ADCW 7) | at most 11.6 GHz | 11.333 GHz | fast_hot |
-| tuning_high, highest frequency (ADCW 0) | at least 12.4 GHz | 12.691 GHz | slow_cold |
-| band_order, frequency rises as ADCW falls | 1 | 1 | every corner |
-| band_overlap, least adjacent overlap | at least 40 MHz | 59.0 MHz | fast_hot |
-| swing, least output swing into 40 fF | at least 300 mVpp | 392.6 mVpp | slow_hot |
-| startup, EN to 90% amplitude | at most 10 ns | 8.67 ns | slow_hot |
-| supply_current | at most 14 mA | 6.86 mA | typical |
-| selftest_running, mask | 255 | 255 | every corner |
-| selftest_disabled, mask | 0 | 0 | every corner |
-| selftest_mismatch, right decisions | 1 | 1 in 20 of 20 samples | typical |
-| function_typical, frequency at ADCW 3, VTUNE 0.55 V | 11.6 to 12.4 GHz | 11.827 GHz | typical |
-| function_corners, swing at ADCW 3, VTUNE 0.55 V | at least 300 mVpp | 601.6 mVpp | slow_hot |
-| tail_headroom, at 1.08 V and -40 C | at least 0 mV | 110.2 mV | slow_cold |
-| device_stress, at 1.32 V | at most 1.5 V | 1.433 V | slow_cold |
-| model_agreement | at most 1% | not built yet | |
-| phase_noise | at most -95 dBc/Hz | not built yet | typical |
-| phase_noise_stretch (stretch) | at most -100 dBc/Hz | not built yet | typical |
-| logic_bench, logic_reset | 0 | not built yet | |
-| flow_routing and the four slack rows | 0 violations, no negative slack | not built yet | |
-| startup_noise (own row), noise source over .noise | at most 1 | 0.887 | fast_cold |
-| selftest_dead_top (own row), mask stopped at code 7 | 127 | 127 | every corner |
-| comparator_offset (own row), 3 sigma of 20 samples | at most 25 mV | 11.2 mV | typical |
-| selftest_mismatch_slow_hot (own row), right decisions | 1 | 1 in 20 of 20 samples | slow_hot |
+| Row | Limit | Worst | Corner | Source |
+|---|---|---|---|---|
+| tuning_low, lowest frequency (ADCW 7) | at most 11.6 GHz | 11.333 GHz | fast_hot | extracted |
+| tuning_high, highest frequency (ADCW 0) | at least 12.4 GHz | 12.691 GHz | slow_cold | extracted |
+| band_order, frequency rises as ADCW falls | 1 | 1 | every corner | extracted |
+| band_overlap, least adjacent overlap | at least 40 MHz | 59.0 MHz | fast_hot | extracted |
+| swing, least output swing into 40 fF | at least 300 mVpp | 392.6 mVpp | slow_hot | extracted |
+| startup, EN to 90% amplitude | at most 10 ns | 8.84 ns | slow_hot | extracted |
+| supply_current | at most 14 mA | 6.86 mA | typical | extracted |
+| selftest_running, mask | 255 | 255 | every corner | extracted |
+| selftest_disabled, mask | 0 | 0 | every corner | extracted |
+| selftest_mismatch, right decisions | 1 | 1 in 20 of 20 samples | typical | extracted |
+| function_typical, frequency at ADCW 3, VTUNE 0.55 V | 11.6 to 12.4 GHz | 11.827 GHz | typical | extracted |
+| function_corners, swing at ADCW 3, VTUNE 0.55 V | at least 300 mVpp | 601.6 mVpp | slow_hot | extracted |
+| tail_headroom, at 1.08 V and -40 C | at least 0 mV | 110.2 mV | slow_cold | extracted |
+| device_stress, at 1.32 V | at most 1.5 V | 1.433 V | slow_cold | extracted |
+| model_agreement, at ADCW 3, VTUNE 0.55 V | at most 1% | 0.115% | slow_hot | model against extracted |
+| phase_noise, at 1 MHz | at most -95 dBc/Hz | -105.08 dBc/Hz | typical | model estimate |
+| phase_noise_stretch (stretch) | at most -100 dBc/Hz | -105.08 dBc/Hz | typical | model estimate |
+| logic_bench, failing cases | 0 | 0 | | RTL |
+| logic_reset, unknown output bits | 0 | 0 | | RTL |
+| flow_routing, route violations | 0 | 0 | | routed sequencer |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 4.632 ns, 0.374 ns | slow | routed sequencer |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 5.364 ns, 0.098 ns | fast | routed sequencer |
+| startup_noise (own row), noise source over .noise | at most 1 | 0.887 | fast_cold | extracted |
+| selftest_dead_top (own row), mask stopped at code 7 | 127 | 127 | every corner | extracted |
+| comparator_offset (own row), 3 sigma of 20 samples | at most 25 mV | 11.2 mV | typical | schematic |
+| selftest_mismatch_slow_hot (own row), right decisions | 1 | 1 in 20 of 20 samples | slow_hot | extracted |
+
+The planted faults buffer_load, tail_fingers and sequencer_step were
+caught in the same run (function_corners 0 mVpp, phase_noise
+-75.58 dBc/Hz, logic_bench 14 failing cases).
 
 At the crossings of signoff/vco12_crossings.toml (same run, extracted
 core) the lowest band reads 11.532 GHz at ss/bcs, 1.08 V, 125 C, and the
@@ -95,16 +108,19 @@ missed, and signoff/vco_core.toml the drawn core alone (DRC, extraction,
 tail_headroom on the core bench, 110.1 mV at slow_cold, and two planted
 layout faults). Their figures are in the datasheet.
 
-Rows that are not met, and parts that are not built yet, are listed in
-[signoff/pending](signoff/pending). The datasheet is
+Open items are listed in [signoff/pending](signoff/pending). Only the
+two rows of the drawn core that the sign-off tool cannot judge stand
+there, so `signoff/vco_core.toml` ends SIGNOFF OPEN. The datasheet is
 [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Tools
 
 The project needs the tools of the `chip` machine image: ngspice 45 with
-its XSPICE code models, xschem, Icarus Verilog, Magic, KLayout with its
-Python module (`$PYTHON_EXE`), Tcl, GNU make and the IHP
-SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the project's
+its XSPICE code models, xschem, Icarus Verilog, OpenVAF, Magic, KLayout
+with its Python module (`$PYTHON_EXE`), Yosys, OpenROAD and the stock
+OpenROAD flow scripts under `$FLOW_HOME`, Tcl with tcllib, GNU make and
+the IHP SG13G2 kit under `$PDK_ROOT`. `make plots` also needs gnuplot,
+which it installs from Debian's gnuplot-nox. It also needs `signoff`, the project's
 sign-off tool, which judges every row of the specification at every corner.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; a last
 line of `SIGNOFF OPEN` means that everything that failed stands in the
@@ -129,29 +145,42 @@ extracted netlist that the benches simulate), `make picture` renders it to
 doc/vco_core_layout.png, and `make isolbox` checks the isolbox of the
 drawn core, which the sign-off tool's LVS cannot match.
 
+`make model` compiles the Verilog-A model (part of `make build`), `make
+flow` runs the stock OpenROAD flow on the sequencer into build/flow and
+prints its route violations and slacks, and `make plots` runs the tune,
+model, pn and startup benches at the typical corner and writes the PNG
+plots under doc/, each stamped with its generator and commit.
+
 CI runs `.ci/run`, which installs its packages and calls `make test`.
 
-The last clean-clone run of `.ci/run` on record (commit 11c51b2, empty
-HOME, 8 cores) took 14 min 19 s wall and 94.3 CPU-minutes of user time,
-against the aims of 30 minutes and 150 CPU-minutes. Its simulations took
-91.7 CPU-minutes, read from the start and end of each run's log. The
-shares of the benches in that time were:
+The last clean-clone run of `.ci/run` on record (commit 7b1570d, empty
+HOME, 8 cores) took 20 min 15 s wall and 122.5 CPU-minutes of user time
+(1.8 of system time), against the aims of 30 minutes and 150
+CPU-minutes. Its simulations and command benches ran for 128.4 minutes
+in all, read from the start and end of each run's log, which counts the
+waits of runs that shared the cores. The shares of the benches in that
+time were:
 
-| Configuration | Bench | CPU-minutes | Share |
+| Configuration | Bench | Minutes | Share |
 |---|---|---|---|
-| vco12 | selftest, five corners | 20.8 | 22.6% |
-| vco12 | tune, five corners | 15.1 | 16.5% |
-| vco12_crossings | tune, four crossings | 12.5 | 13.7% |
-| vco12 | comparator, 20 samples | 6.7 | 7.3% |
-| vco12 | detect, 20 samples at typical and at slow_hot | 6.1 | 6.6% |
-| vco12 | startup | 6.0 | 6.5% |
-| vco12 | stress | 6.0 | 6.5% |
-| vco12 | buffer_load fault (main, five corners) | 5.4 | 5.9% |
-| vco12 | main | 4.7 | 5.1% |
-| vco12_crossings | detect, 20 samples | 3.5 | 3.8% |
-| vco12 | tail, idd and tanknoise | 2.8 | 3.0% |
-| vco12_crossings | stress | 1.3 | 1.4% |
-| vco_core | core bench | 0.9 | 0.9% |
+| vco12 | selftest, five corners | 24.1 | 18.8% |
+| vco12 | tune, five corners | 15.6 | 12.2% |
+| vco12_crossings | tune, four crossings | 14.8 | 11.5% |
+| vco12 | model, five corners | 12.6 | 9.8% |
+| vco12 | buffer_load fault (main, five corners) | 9.9 | 7.7% |
+| vco12 | stress | 9.6 | 7.5% |
+| vco12 | comparator, 20 samples | 8.2 | 6.4% |
+| vco12 | detect, 20 samples at typical and at slow_hot | 7.7 | 6.0% |
+| vco12 | startup | 5.6 | 4.4% |
+| vco12 | main | 5.5 | 4.3% |
+| vco12_crossings | detect, 20 samples | 3.9 | 3.0% |
+| vco12 | tail, idd and tanknoise | 3.4 | 2.6% |
+| vco12_crossings | stress | 2.0 | 1.6% |
+| vco12 | tail_fingers fault (pn) | 1.5 | 1.1% |
+| vco12 | flow | 1.2 | 0.9% |
+| vco_core | core bench, DRC and faults | 1.7 | 1.4% |
+| vco12 | pn | 0.8 | 0.6% |
+| vco12 | logic and the sequencer_step fault | 0.1 | 0.0% |
 
 `make crossings` runs `signoff run crossings/crossings.toml` outside CI.
 That configuration includes signoff/vco12_crossings.toml and adds the
@@ -170,8 +199,11 @@ date of the run. It gives the tool four cores, or `CROSSINGS_CORES`.
 | layout/ | Magic script of the drawn core |
 | spice/ | vco12_rf.spice (analog part), vco12.spice (top level), tank_line.spice |
 | rtl/ | self-test sequencer and its d_cosim wrapper |
-| benches/ | ngspice decks |
-| scripts/ | Tcl scripts behind the make targets, the stress measurement and the isolbox check |
+| tb/ | sequencer testbench, reset test and behavioural model of the analog side |
+| model/ | Verilog-A model and its fit |
+| flow/ | stock OpenROAD flow of the sequencer: settings, constraints, flow script |
+| benches/ | ngspice decks and the Tcl command benches (model, pn, logic) |
+| scripts/ | Tcl scripts behind the make targets, the stress, raw-file and Leeson measurements and the isolbox check |
 | signoff/ | configurations, cell list, locked limits, pending list |
 | crossings/ | configuration of every crossed corner |
 | doc/ | datasheet, design review, design failure notes |
