@@ -348,3 +348,54 @@ fix and the run that covers it, with that run's result.
        core). Clean-clone CI run of 7b1570d: function_typical 11.827 GHz,
        and fault buffer_load still caught (function_corners 0 mVpp at
        every corner). model_agreement 0.115% worst (slow_hot).
+
+5. Findings on the model, logic and flow
+========================================
+
+The model, the pn, logic and flow benches, the sequencer change and the
+two new planted faults were read as a whole (the diff from bca301f), and
+CI was run on a clean clone of 7b1570d. The table gives each case with its
+fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - 20
+     - The phase-noise figure did not pass through the model. The pn
+       bench evaluated Leeson's form itself, while model/vco12.va held
+       its own copy of the form with the plan's terms (Q 9, 0.6 mW, F 4,
+       300 kHz), so a change to either could leave the model's figure
+       apart from the bench's.
+     - minor
+     - The pn bench hands its terms to the model and takes the model's
+       pn_dbc as the tank term of its figures, after checking it against
+       its own form within 0.01 dB at the model's frequency. The model's
+       defaults are the terms at typical (doc/failures.rst, 6.3).
+     - Clean-clone CI run of 7b1570d: phase_noise -105.08 dBc/Hz (model
+       estimate, extracted core), and fault tail_fingers caught at
+       -75.58 dBc/Hz.
+   * - 21
+     - Two readers of ngspice raw files stood side by side, and the
+       stress reader took Inf and NaN as numbers, so a diverged run could
+       give a stress figure.
+     - minor
+     - One reader (scripts/raw.tcl) serves the stress and phase-noise
+       measurements and refuses non-finite values.
+     - tests/stress_test.tcl and tests/pn_test.tcl (134 own tests pass),
+       and the stress and pn rows in the clean-clone CI run of 7b1570d.
+   * - 22
+     - Gating THERM and SO with RST_N adds a path from RST_N to every
+       output, which an untimed reset pin would leave open.
+     - minor
+     - RST_N carries input delays against CLK, so the path from it to the
+       outputs is timed with the output delays, and its release as
+       recovery and removal.
+     - Flow bench in the clean-clone CI run of 7b1570d: setup slack
+       4.632 ns (slow) and 5.364 ns (fast), hold 0.374 ns and 0.098 ns,
+       no route violation (routed sequencer).
