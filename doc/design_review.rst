@@ -382,8 +382,8 @@ fix and the run that covers it.
        -75.58 dBc/Hz.
    * - 21
      - Two readers of ngspice raw files stood side by side, and the
-       stress reader took Inf and NaN as numbers, so a diverged run could
-       give a stress figure.
+       stress reader took Inf and NaN as numbers, so the values of a
+       diverged run were read as voltages.
      - minor
      - One reader (scripts/raw.tcl) serves the stress and phase-noise
        measurements and refuses non-finite values.
