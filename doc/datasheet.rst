@@ -545,8 +545,8 @@ The inputs are constrained against CLK as below.
      - a fifth of the period for the strip drivers and the tester
 
 The clock carries 0.1 ns of uncertainty. The table gives the worst slack
-of each check from the flow bench (``signoff sim signoff/vco12.toml flow``
-at commit 016ec88, routed layout of the sequencer).
+of each check from the flow bench in the clean-clone CI run of 7b1570d
+(routed layout of the sequencer).
 
 .. list-table::
    :header-rows: 1
@@ -568,8 +568,8 @@ at commit 016ec88, routed layout of the sequencer).
      - 7.149
      - 0.323
 
-Detailed routing ends with no violation. The cells cover 1448 um2 of a
-9939 um2 die at 30% utilisation.
+Detailed routing ends with no violation. The cells cover 1448 um2,
+placed at a core utilisation of 30% in a die of 9939 um2.
 
 7. Model
 ========
