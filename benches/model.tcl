@@ -4,6 +4,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root model fit.tcl]
+source [file join $root scripts ngspice.tcl]
 
 namespace eval bench {
     # Code and VTUNE of each grid point. ADCW 2 and 4 flank the comparison
@@ -39,22 +40,6 @@ proc bench::write_file {path text} {
     close $handle
 }
 
-# Run one deck in the run folder. Any error, abort or stalled step in the
-# log fails the bench, as it would a deck that signoff runs.
-proc bench::ngspice {deck} {
-    set log [file rootname $deck].log
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "ngspice failed on [file tail $deck]: $message (see $log)"
-    }
-    set text [read_file $log]
-    foreach line [split $text \n] {
-        if {[regexp -nocase {error|abort|too small} $line]} {
-            error "ngspice reported '[string trim $line]' in [file tail $deck] (see $log)"
-        }
-    }
-    return $text
-}
-
 # ------------------------------------------------------------------ transistors
 
 proc bench::transistor_deck {dir} {
@@ -63,11 +48,7 @@ proc bench::transistor_deck {dir} {
     variable compare_code
     variable compare_vtune
 
-    # rf_part.spice names its includes from $ROOT, which only signoff's own
-    # decks expand
-    set rf_part [file join $dir rf_part.spice]
-    write_file $rf_part [string map [list {$ROOT} $root] \
-        [read_file [file join $root benches rf_part.spice]]]
+    set rf_part [ngspice::rf_part $root $dir]
 
     set codes {}
     set levels {}
@@ -181,7 +162,7 @@ proc bench::run {} {
     set count [model::check_grid $planned]
 
     # transistors
-    set text [ngspice [transistor_deck $dir]]
+    set text [ngspice::run [transistor_deck $dir]]
     set points [model::read_grid $text [expr {$count + 1}]]
     set reference [lindex $points end]
     set points [lrange $points 0 end-1]
@@ -204,7 +185,7 @@ proc bench::run {} {
     }
 
     # model
-    set result [model::read_model [ngspice [model_deck $dir $params $amplitude $osdi]]]
+    set result [model::read_model [ngspice::run [model_deck $dir $params $amplitude $osdi]]]
     set f_model [dict get $result freq]
     set f_transistor [dict get $reference freq]
     puts [format "model deck: %.4f GHz from its law, %.1f mVpp, Leeson estimate %.1f dBc/Hz with the default terms" \

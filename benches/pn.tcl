@@ -7,6 +7,7 @@
 
 set root [pwd]
 source [file join $root scripts leeson.tcl]
+source [file join $root scripts ngspice.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP PDK_ROOT} {
     if {![info exists env($name)] || $env($name) eq ""} {
@@ -39,14 +40,8 @@ foreach model {psp103 psp103_nqs r3_cmc mosvar} {
 }
 close $handle
 
-# The RF part and its bench sources, with $ROOT resolved as signoff
-# resolves it in a deck
-set handle [open [file join $root benches rf_part.spice] r]
-set text [string map [list {$ROOT} $root] [read $handle]]
-close $handle
-set handle [open rf_part.spice w]
-puts -nonewline $handle $text
-close $handle
+# the RF part and its bench sources
+ngspice::rf_part $root [pwd]
 
 # ------------------------------------------------------------------ running
 
@@ -55,23 +50,14 @@ proc fail {message} {
     exit 1
 }
 
-# Run one deck and return the figures it prints. A non-zero exit, an error
-# line or the KLU solver (which gives wrong .noise results) fails the bench.
+# Run one deck and return the figures it prints. Beyond the failures that
+# every run refuses, a .noise without the sparse solver fails the bench.
 proc simulate {name text figures} {
     set handle [open $name.sp w]
     puts $handle $text
     close $handle
-    set status [catch {exec ngspice -b $name.sp >& $name.log} message]
-    set handle [open $name.log r]
-    set log [read $handle]
-    close $handle
-    if {$status} {
-        fail "$name: ngspice failed ($message), see $name.log"
-    }
-    foreach pattern {{^\s*error} {timestep too small} {aborted} {KLU}} {
-        if {[regexp -nocase -line $pattern $log line]} {
-            fail "$name: '[string trim $line]' in $name.log"
-        }
+    if {[catch {ngspice::run $name.sp} log]} {
+        fail "$name: $log"
     }
     if {[regexp -line {^noise } $text] && ![string match "*Using SPARSE*" $log]} {
         fail "$name: .noise ran without the sparse solver, see $name.log"

@@ -383,12 +383,17 @@ fix and the run that covers it.
    * - 21
      - Two readers of ngspice raw files stood side by side, and the
        stress reader took Inf and NaN as numbers, so the values of a
-       diverged run were read as voltages.
+       diverged run were read as voltages. The model and pn benches each
+       had their own ngspice runner, refusing different log lines, and
+       their own copy of the RF part with $ROOT filled in.
      - minor
      - One reader (scripts/raw.tcl) serves the stress and phase-noise
-       measurements and refuses non-finite values.
-     - tests/stress_test.tcl and tests/pn_test.tcl (134 own tests pass),
-       and the stress and pn rows in the clean-clone CI run of 7b1570d.
+       measurements and refuses non-finite values. One runner
+       (scripts/ngspice.tcl) serves both command benches and refuses any
+       error, abort, stalled step or KLU line, and writes the RF part.
+     - tests/stress_test.tcl, tests/pn_test.tcl and
+       tests/ngspice_test.tcl, and the stress, model and pn rows in the
+       clean-clone CI run.
    * - 22
      - Gating THERM and SO with RST_N adds a path from RST_N to every
        output, which an untimed reset pin would leave open.
