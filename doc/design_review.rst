@@ -202,8 +202,9 @@ run that made them.
        CPU-minutes a corner (doc/failures.rst, 3.8 to 3.10).
      - Clean-clone .ci/run of 7b1570d, with the model fit, the pn and
        logic benches, the flow and all five planted faults: 20 min 15 s
-       wall and 122.5 CPU-minutes of user time on 8 cores, with each
-       bench's share in the README.
+       wall and 122.5 CPU-minutes of user time on 8 cores. The run of
+       6c4bfa3 took 22 min 57 s and 137.1 CPU-minutes, with each bench's
+       share in the README.
    * - 12
      - All inputs start unknown with RST_N low, and THERM decodes the
        unknown ADCW, so the reset test reads seven unknown THERM bits.
@@ -393,7 +394,7 @@ fix and the run that covers it.
        error, abort, stalled step or KLU line, and writes the RF part.
      - tests/stress_test.tcl, tests/pn_test.tcl and
        tests/ngspice_test.tcl, and the stress, model and pn rows in the
-       clean-clone CI run.
+       clean-clone CI run of 6c4bfa3.
    * - 22
      - Gating THERM and SO with RST_N adds a path from RST_N to every
        output, which an untimed reset pin would leave open.

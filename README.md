@@ -153,34 +153,37 @@ plots under doc/, each stamped with its generator and commit.
 
 CI runs `.ci/run`, which installs its packages and calls `make test`.
 
-The last clean-clone run of `.ci/run` on record (commit 7b1570d, empty
-HOME, 8 cores) took 20 min 15 s wall and 122.5 CPU-minutes of user time
-(1.8 of system time), against the aims of 30 minutes and 150
-CPU-minutes. Its simulations and command benches ran for 128.4 minutes
-in all, read from the start and end of each run's log, which counts the
-waits of runs that shared the cores. The shares of the benches in that
-time were:
+The last clean-clone run of `.ci/run` on record (commit 6c4bfa3, empty
+HOME, 8 cores) took 22 min 57 s wall and 137.1 CPU-minutes of user time
+(1.9 of system time), against the aims of 30 minutes and 150
+CPU-minutes. It ended with the same verdicts as the run of 7b1570d, and
+every figure of the results table was the same. Its simulations and
+command benches ran for 143.7 minutes in all, read from the start and end
+of each run's log, which counts the waits of runs that shared the cores.
+The same benches ran 10% to 30% longer than in the run of 7b1570d (122.5
+CPU-minutes), so the figures vary with the load of the machine. The
+shares of the benches were:
 
 | Configuration | Bench | Minutes | Share |
 |---|---|---|---|
-| vco12 | selftest, five corners | 24.1 | 18.8% |
-| vco12 | tune, five corners | 15.6 | 12.2% |
-| vco12_crossings | tune, four crossings | 14.8 | 11.5% |
-| vco12 | model, five corners | 12.6 | 9.8% |
-| vco12 | buffer_load fault (main, five corners) | 9.9 | 7.7% |
-| vco12 | stress | 9.6 | 7.5% |
-| vco12 | comparator, 20 samples | 8.2 | 6.4% |
-| vco12 | detect, 20 samples at typical and at slow_hot | 7.7 | 6.0% |
-| vco12 | startup | 5.6 | 4.4% |
-| vco12 | main | 5.5 | 4.3% |
-| vco12_crossings | detect, 20 samples | 3.9 | 3.0% |
-| vco12 | tail, idd and tanknoise | 3.4 | 2.6% |
-| vco12_crossings | stress | 2.0 | 1.6% |
-| vco12 | tail_fingers fault (pn) | 1.5 | 1.1% |
-| vco12 | flow | 1.2 | 0.9% |
-| vco_core | core bench, DRC and faults | 1.7 | 1.4% |
-| vco12 | pn | 0.8 | 0.6% |
-| vco12 | logic and the sequencer_step fault | 0.1 | 0.0% |
+| vco12 | selftest, five corners | 26.3 | 18.3% |
+| vco12 | tune, five corners | 20.4 | 14.2% |
+| vco12_crossings | tune, four crossings | 15.9 | 11.1% |
+| vco12 | model, five corners | 14.2 | 9.9% |
+| vco12 | stress | 11.2 | 7.8% |
+| vco12 | buffer_load fault (main, five corners) | 11.0 | 7.7% |
+| vco12 | detect, 20 samples at typical and at slow_hot | 8.4 | 5.9% |
+| vco12 | comparator, 20 samples | 8.0 | 5.6% |
+| vco12 | startup | 7.1 | 5.0% |
+| vco12 | main | 5.6 | 3.9% |
+| vco12_crossings | detect, 20 samples | 3.9 | 2.7% |
+| vco12 | tail, idd and tanknoise | 3.5 | 2.4% |
+| vco_core | core bench, extraction, DRC and faults | 2.4 | 1.7% |
+| vco12_crossings | stress | 1.9 | 1.3% |
+| vco12 | tail_fingers fault (pn) | 1.7 | 1.2% |
+| vco12 | flow | 1.3 | 0.9% |
+| vco12 | pn | 0.8 | 0.5% |
+| vco12 | logic and the sequencer_step fault | 0.0 | 0.0% |
 
 `make crossings` runs `signoff run crossings/crossings.toml` outside CI.
 That configuration includes signoff/vco12_crossings.toml and adds the
