@@ -19,6 +19,7 @@ vdd      vdd        0  {vdd}
 vth      vth_src    0  1.0
 rth      vth_src    vth_pin  100
 xrep     vdd 0 vdd vdd vth_pin rep_det cm peak_detector
+xcwvth   vth_pin    0  cparasitic c=3f
 
 * ------------------------------------------------------------------ differential ramp
 * The difference steps 0.5 mV from one clock edge to the next, from -30 mV
@@ -40,6 +41,13 @@ rtest    test_src   test  50
 * ------------------------------------------------------------------ comparator
 xcmp     vdd 0 inp inn clk test out strongarm
 xload    out        0  cparasitic c=5f
+
+* ------------------------------------------------------------------ wire loads between the blocks
+xcwinp   inp        0  cparasitic c=5f
+xcwinn   inn        0  cparasitic c=5f
+xcwclk   clk        0  cparasitic c=5f
+xcwtest  test       0  cparasitic c=5f
+xcwout   out        0  cparasitic c=3f
 
 * The latch starts high, so the first decision must clear it.
 .ic v(xcmp.q) = {vdd}  v(xcmp.qb) = 0

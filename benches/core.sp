@@ -63,6 +63,19 @@ Xcw5n    S5N      0        cparasitic  c=1f
 Xcw6n    S6N      0        cparasitic  c=1f
 Xcw7n    S7N      0        cparasitic  c=1f
 
+* ------------------------------------------------------------------ wire loads between the blocks
+Xcwbp    TP       0        cparasitic  c=3f
+Xcwbn    TN       0        cparasitic  c=3f
+Xcwdp    TP       0        cparasitic  c=2f
+Xcwdn    TN       0        cparasitic  c=2f
+Xcwop    OUTP     0        cparasitic  c=4f
+Xcwon    OUTN     0        cparasitic  c=4f
+Xcwnb    IREF     0        cparasitic  c=3f
+Xcwen    EN       0        cparasitic  c=2f
+Xcwdet   DET      0        cparasitic  c=5f
+Xcwrd    REF      0        cparasitic  c=5f
+Xcwvth   VTH      0        cparasitic  c=3f
+
 * the tank is symmetric, so a small differential start is set
 .ic v(tp)={vdd+0.02} v(tn)={vdd-0.02}
 

@@ -32,7 +32,7 @@ xbuf VDD VSS TP TN OUTP OUTN IREF EN cml_buffer
 xdet VDD VSS TP TN VTH DET REF peak_detector
 xcmp VDD VSS DET REF CLK TEST CMP strongarm
 
-* wire loads of the routes from the core to the line, buffer and detector
+* wire loads of the routes from the core to the line and the strips
 xcwtp  TP   VSS cparasitic C=4f
 xcwtn  TN   VSS cparasitic C=4f
 xcwref IREF VSS cparasitic C=3f
@@ -50,5 +50,22 @@ xcw4n  S4N  VSS cparasitic C=1f
 xcw5n  S5N  VSS cparasitic C=1f
 xcw6n  S6N  VSS cparasitic C=1f
 xcw7n  S7N  VSS cparasitic C=1f
+
+* wire loads of the routes between the blocks
+* The top level is not drawn, so no extraction holds these routes.
+xcwbp  TP   VSS cparasitic C=3f
+xcwbn  TN   VSS cparasitic C=3f
+xcwdp  TP   VSS cparasitic C=2f
+xcwdn  TN   VSS cparasitic C=2f
+xcwop  OUTP VSS cparasitic C=4f
+xcwon  OUTN VSS cparasitic C=4f
+xcwnb  IREF VSS cparasitic C=3f
+xcwen  EN   VSS cparasitic C=2f
+xcwdet DET  VSS cparasitic C=5f
+xcwrd  REF  VSS cparasitic C=5f
+xcwvth VTH  VSS cparasitic C=3f
+xcwclk CLK  VSS cparasitic C=5f
+xcwtst TEST VSS cparasitic C=5f
+xcwcmp CMP  VSS cparasitic C=3f
 
 .ends vco12_rf

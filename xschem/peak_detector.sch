@@ -81,32 +81,3 @@ C {sg13g2_pr/cap_cmim.sym} 1400 -100 0 0 {name=C4 w=5e-6 l=5e-6}
 C {devices/lab_pin.sym} 1400 -130 0 0 {name=l33 sig_type=std_logic lab=REF}
 C {devices/lab_pin.sym} 1400 -70 0 0 {name=l34 sig_type=std_logic lab=VSS}
 T {matches C3, absorbs kickback} 1340 -40 0 0 0.2 0.2 {}
-T {wire loads} 140 110 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/cap_cpara.sym} 200 200 0 0 {name=C5 C=2f}
-C {devices/lab_pin.sym} 200 170 0 0 {name=l35 sig_type=std_logic lab=TP}
-C {devices/lab_pin.sym} 200 230 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {route from the tank, 2 fF} 140 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 200 0 0 {name=C6 C=2f}
-C {devices/lab_pin.sym} 600 170 0 0 {name=l37 sig_type=std_logic lab=TN}
-C {devices/lab_pin.sym} 600 230 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {2 fF} 540 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 200 0 0 {name=C7 C=1f}
-C {devices/lab_pin.sym} 1000 170 0 0 {name=l39 sig_type=std_logic lab=B1}
-C {devices/lab_pin.sym} 1000 230 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {1 fF} 940 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 200 0 0 {name=C8 C=1f}
-C {devices/lab_pin.sym} 1400 170 0 0 {name=l41 sig_type=std_logic lab=B2}
-C {devices/lab_pin.sym} 1400 230 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {1 fF} 1340 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 200 0 0 {name=C9 C=5f}
-C {devices/lab_pin.sym} 1800 170 0 0 {name=l43 sig_type=std_logic lab=DET}
-C {devices/lab_pin.sym} 1800 230 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {route to the comparator, 5 fF} 1740 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2200 200 0 0 {name=C10 C=5f}
-C {devices/lab_pin.sym} 2200 170 0 0 {name=l45 sig_type=std_logic lab=REF}
-C {devices/lab_pin.sym} 2200 230 0 0 {name=l46 sig_type=std_logic lab=VSS}
-T {5 fF} 2140 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 500 0 0 {name=C11 C=3f}
-C {devices/lab_pin.sym} 200 470 0 0 {name=l47 sig_type=std_logic lab=VTH}
-C {devices/lab_pin.sym} 200 530 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {route from the pin, 3 fF} 140 560 0 0 0.2 0.2 {}

@@ -241,16 +241,3 @@ C {devices/lab_pin.sym} 1380 1400 0 0 {name=l146 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 1420 1430 0 1 {name=l147 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 1400 0 1 {name=l148 sig_type=std_logic lab=VSS}
 T {output} 1340 1460 0 0 0.2 0.2 {}
-T {wire loads} 140 1610 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/cap_cpara.sym} 200 1700 0 0 {name=C1 C=5f}
-C {devices/lab_pin.sym} 200 1670 0 0 {name=l149 sig_type=std_logic lab=CLK}
-C {devices/lab_pin.sym} 200 1730 0 0 {name=l150 sig_type=std_logic lab=VSS}
-T {clock route, 5 fF} 140 1760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 1700 0 0 {name=C2 C=5f}
-C {devices/lab_pin.sym} 600 1670 0 0 {name=l151 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 600 1730 0 0 {name=l152 sig_type=std_logic lab=VSS}
-T {TEST route, 5 fF} 540 1760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 1700 0 0 {name=C3 C=3f}
-C {devices/lab_pin.sym} 1000 1670 0 0 {name=l153 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1000 1730 0 0 {name=l154 sig_type=std_logic lab=VSS}
-T {route to the sequencer, 3 fF} 940 1760 0 0 0.2 0.2 {}
