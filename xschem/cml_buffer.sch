@@ -17,11 +17,11 @@ C {devices/opin.sym} -400 -600 0 0 {name=p105 lab=OUTN}
 C {devices/ipin.sym} -400 -560 0 0 {name=p106 lab=NBIAS}
 C {devices/ipin.sym} -400 -520 0 0 {name=p107 lab=EN}
 T {input coupling and gate bias} 140 -790 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 200 -700 0 0 {name=C1 w=3.5e-6 l=3.5e-6}
+C {sg13g2_pr/cap_cmim.sym} 200 -700 0 0 {name=C1 w=3.8e-6 l=3.8e-6}
 C {devices/lab_pin.sym} 200 -730 0 0 {name=l1 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 200 -670 0 0 {name=l2 sig_type=std_logic lab=GP}
-T {19 fF, passes half the tank swing} 140 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -700 0 0 {name=C2 w=3.5e-6 l=3.5e-6}
+T {22 fF, passes half the tank swing with the 4 fF of drawn gate wiring} 140 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -700 0 0 {name=C2 w=3.8e-6 l=3.8e-6}
 C {devices/lab_pin.sym} 600 -730 0 0 {name=l3 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 600 -670 0 0 {name=l4 sig_type=std_logic lab=GN}
 T {matches C1} 540 -640 0 0 0.2 0.2 {}
@@ -42,13 +42,13 @@ C {devices/lab_pin.sym} 2200 -730 0 0 {name=l11 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 2200 -670 0 0 {name=l12 sig_type=std_logic lab=GN}
 T {matches R3} 2140 -640 0 0 0.2 0.2 {}
 T {pair, loads and tail} 140 -490 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=M1 w=12u l=0.13u ng=12 model=sg13_lv_nmos}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=M1 w=12u l=0.13u ng=6 model=sg13_lv_nmos}
 C {devices/lab_pin.sym} 220 -430 0 1 {name=l13 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l14 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 220 -370 0 1 {name=l15 sig_type=std_logic lab=CS}
 C {devices/lab_pin.sym} 220 -400 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {12 um, gate near 10 fF} 140 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -400 0 0 {name=M2 w=12u l=0.13u ng=12 model=sg13_lv_nmos}
+T {12 um, gate near 10 fF; 2 um fingers halve the drawn row wiring} 140 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -400 0 0 {name=M2 w=12u l=0.13u ng=6 model=sg13_lv_nmos}
 C {devices/lab_pin.sym} 620 -430 0 1 {name=l17 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l18 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 620 -370 0 1 {name=l19 sig_type=std_logic lab=CS}
@@ -74,28 +74,3 @@ C {devices/lab_pin.sym} 2180 -400 0 0 {name=l30 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 2220 -370 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2220 -400 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {30:1 from the core diode, 3 mA} 2140 -340 0 0 0.2 0.2 {}
-T {wire loads} 140 -190 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/cap_cpara.sym} 200 -100 0 0 {name=C3 C=3f}
-C {devices/lab_pin.sym} 200 -130 0 0 {name=l33 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 200 -70 0 0 {name=l34 sig_type=std_logic lab=VSS}
-T {route from the tank, 3 fF} 140 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 -100 0 0 {name=C4 C=3f}
-C {devices/lab_pin.sym} 600 -130 0 0 {name=l35 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 600 -70 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {3 fF} 540 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 -100 0 0 {name=C5 C=4f}
-C {devices/lab_pin.sym} 1000 -130 0 0 {name=l37 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 1000 -70 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {route to the doubler, 4 fF} 940 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 -100 0 0 {name=C6 C=4f}
-C {devices/lab_pin.sym} 1400 -130 0 0 {name=l39 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 1400 -70 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {4 fF} 1340 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 -100 0 0 {name=C7 C=3f}
-C {devices/lab_pin.sym} 1800 -130 0 0 {name=l41 sig_type=std_logic lab=NBIAS}
-C {devices/lab_pin.sym} 1800 -70 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {bias route from the core, 3 fF} 1740 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2200 -100 0 0 {name=C8 C=2f}
-C {devices/lab_pin.sym} 2200 -130 0 0 {name=l43 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 2200 -70 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {2 fF} 2140 -40 0 0 0.2 0.2 {}
