@@ -465,3 +465,56 @@ the note says otherwise. No row of the specification is missed by them.
   and the pn bench reads the carrier power of the decaying tank, says so
   in its output, and still prints a figure.
 
+
+7. Buffer, detector and comparator layouts
+==========================================
+
+7.1 Detector pads and contact strips
+  The rppd generator's Metal2 head pads hold 0.133 um2, under the
+  0.144 um2 of rule M2.d, so every head pad is widened to 0.4 um square.
+  The contact strips added to the substrate rings of the kit's npn13G2
+  cells touched only at their corners (M1.a, M1.b) and now overlap there,
+  and a Metal2 base line that ended flush with its via2 (V2.c1) is carried
+  0.3 um further.
+
+7.2 VTH under a coupling capacitor
+  The first detector layout ran the VTH trunk under the bottom plate of C1,
+  which coupled 0.87 fF into B1 and so into the threshold. The trunk's
+  channel moved, and the coupling is 0.39 fF.
+
+7.3 Detector base wiring
+  The drawn bases carry 4.7 to 4.9 fF of wiring where the schematic had a
+  1 fF estimate. Each base also carries the Metal5 bottom plate of its
+  coupling capacitor. The detector bench's running margin at typical
+  falls from 137.9 mV on the schematic to 120.9 mV on the extraction, and
+  a copy of the extracted run without the base capacitors reads 137.6 mV.
+  The stopped margin, which bounds the detector row, is the same 79.1 mV
+  in both. The layout was kept, and the whole circuit's margins are read
+  on the extraction.
+
+7.4 Detector bench run time
+  Reading at 15 ns with 2 ps steps in both halves took 15 s of CPU a
+  corner. The first clock edge moved to 10 ns (four hold time constants at
+  the slowest corner) and the stopped half takes steps up to 20 ps, which
+  gives the same margins within 0.1 mV in 5.5 s.
+
+7.5 Comparator generator vias
+  With the generator's own vias, Metal2 ends 0.15 um from the gate strap
+  (M2.b) and the gate pads fall under the M2.d minimum. Without them the
+  generator leaves 0.04 um2 of Metal1 on a single-finger gate contact
+  (M1.d, 31 errors). The script places every via itself and adds a
+  0.45 um by 0.21 um pad on each gate contact.
+
+7.6 Abutted rings of unequal height
+  Magic cut the shared contact bar of abutted guard rings of unequal
+  height into pieces (CntB.a1, CntB.b, CntB.b2, CntB.h1, 88 errors). Every
+  ring of a comparator row takes the height of the tallest device.
+
+7.7 Systematic comparator offset from routing
+  The first comparator routing gave a systematic offset of +8 mV at 0.1 V
+  common mode (extracted, typical, ramp deck run outside the project). RST
+  coupled 0.26 fF to LP and 0.19 fF to LN, P1 and P2 ran on different
+  track levels, and the supply rails crossed the risers of one half only.
+  RST was moved clear of the latch tracks, each drain leaves on its own
+  side and the two cross only on Metal5, and the rails run the full width.
+  The offset is +0.45 mV at 0.1 V and +0.25 mV at 0.45 V.
