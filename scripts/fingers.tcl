@@ -71,7 +71,7 @@ proc fingers::merge {flat out cell generator {extra {}}} {
     dict for {key device} $devices {
         lassign $key model gate bulk length
         dict with device {
-            lappend lines [format "XM%d %s %s %s %s %s w=%.4gu l=%.4gu ng=%d ad=%.4gp as=%.4gp pd=%.4gu ps=%.4gu" \
+            lappend lines [format "XM%d %s %s %s %s %s w=%.4gu l=%.4gu ng=%d ad=%.4gp as=%.4gp pd=%.4gu ps=%.4gu pre_layout=0" \
                 [incr index] $d $gate $s $bulk $model [expr {$w * 1e6}] [expr {$length * 1e6}] $ng \
                 [expr {$ad * 1e12}] [expr {$as * 1e12}] [expr {$pd * 1e6}] [expr {$ps * 1e6}]]
         }
