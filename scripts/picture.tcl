@@ -10,9 +10,9 @@ set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python
 # block and picture width in pixels; the height follows the layout
 set blocks {
     vco_core      1400
-    cml_buffer     900
-    peak_detector  900
-    strongarm      900
+    cml_buffer     640
+    peak_detector  640
+    strongarm      640
 }
 
 # KLayout draws the layers in the kit's colours; text layers are hidden
