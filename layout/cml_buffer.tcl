@@ -583,43 +583,9 @@ writeall force
 gds write ../cml_buffer.gds
 
 # ------------------------------------------------------------------ extraction
-# Magic's hierarchical extraction double counts where the generated cells
-# overlap, so the capacitance comes from a flattened copy. Parallel fingers
-# are then merged into devices of the schematic's form.
-
-flatten cml_buffer_flat
-load cml_buffer_flat
-select top cell
-extract all
-ext2spice format ngspice
-ext2spice cthresh 0
-ext2spice subcircuit top on
-ext2spice -o cml_buffer_flat.spice
-
-# Magic gives each rppd body a node of its own that only capacitors touch.
-# Such a node gets 1e15 ohm to VSS, or ngspice finds no operating point
-# and falls back to a transient one.
-set handle [open cml_buffer_flat.spice r]
-set text [string map {"\n+" " "} [read $handle]]
-close $handle
-set wired {}
-set coupled {}
-foreach line [split $text \n] {
-    switch -glob -- $line {
-        .subckt* { lappend wired {*}[lrange $line 2 end] }
-        X*       { lappend wired {*}[lsearch -all -inline -not [lrange $line 1 end] *=*] }
-        C*       { lappend coupled {*}[lrange $line 1 2] }
-    }
-}
-set floating {}
-foreach net [lsort -unique $coupled] {
-    if {$net ni $wired} {
-        lappend floating "Rfloat[llength $floating] $net VSS 1e15"
-    }
-}
 
 source [file join $root scripts fingers.tcl]
-fingers::merge cml_buffer_flat.spice ../cml_buffer.spice cml_buffer layout/cml_buffer.tcl $floating
+fingers::netlist cml_buffer layout/cml_buffer.tcl
 puts "layout: build/layout/cml_buffer.gds and cml_buffer.spice,\
     [format %.2f [expr {$bx2 - $bx1}]] x [format %.2f [expr {$by2 - $by1}]] um"
 quit -noprompt

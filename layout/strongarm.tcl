@@ -625,6 +625,11 @@ select top cell
 lassign [box values] bx1 by1 bx2 by2
 writeall force
 gds write ../strongarm.gds
-puts [format "layout: build/layout/strongarm.gds, %.2f x %.2f um" \
+
+# ------------------------------------------------------------------ extraction
+
+source [file join $root scripts fingers.tcl]
+fingers::netlist strongarm layout/strongarm.tcl
+puts [format "layout: build/layout/strongarm.gds and strongarm.spice, %.2f x %.2f um" \
     [expr {$bx2 - $bx1}] [expr {$by2 - $by1}]]
 quit -noprompt

@@ -611,23 +611,12 @@ writeall force
 gds write ../vco_core.gds
 
 # ------------------------------------------------------------------ extraction
-# Magic's hierarchical extraction double counts where the generated cells'
-# guard rings overlap, so the capacitance comes from a flattened copy. Magic
-# finds no device in the deep nwell: the isolbox of the schematic is added.
+# Magic finds no device in the deep nwell, so the isolbox of the schematic
+# goes in ahead of the wiring.
 
-flatten vco_core_flat
-load vco_core_flat
-select top cell
-extract all
-ext2spice format ngspice
-ext2spice cthresh 0
-ext2spice subcircuit top on
-ext2spice -o vco_core_flat.spice
-
-# Parallel fingers are merged, and the isolbox goes in ahead of the wiring.
 source [file join $root scripts fingers.tcl]
 lassign $isolbox length width
-fingers::merge vco_core_flat.spice ../vco_core.spice vco_core layout/vco_core.tcl \
+fingers::netlist vco_core layout/vco_core.tcl \
     [list [format "XD1 PW VDD VSS isolbox l=%.2fu w=%.2fu" $length $width]]
 puts "layout: build/layout/vco_core.gds and vco_core.spice, isolbox\
     l=[format %.2f [lindex $isolbox 0]]u w=[format %.2f [lindex $isolbox 1]]u"

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# fingers.tcl  merge the fingers of a flat Magic extraction
+# fingers.tcl  flat Magic extraction with merged fingers
 # ------------------------------------------------------------------------------
 #
 # Magic writes one device a finger. Parallel fingers are merged into one
@@ -81,4 +81,40 @@ proc fingers::merge {flat out cell generator {extra {}}} {
     puts $handle [join $lines \n]
     close $handle
     return $index
+}
+
+# Extract a flattened copy of the cell that Magic has loaded and write
+# ../cell.spice with its fingers merged. Magic's hierarchical extraction
+# double counts where the generated cells' guard rings overlap, which the
+# flat copy avoids. Magic gives each rppd body a node of its own that only
+# capacitors touch. Such a node gets 1e15 ohm to VSS, or ngspice finds no
+# operating point and falls back to a transient one.
+proc fingers::netlist {cell generator {extra {}}} {
+    magic::flatten ${cell}_flat
+    magic::load ${cell}_flat
+    magic::select top cell
+    magic::extract all
+    magic::ext2spice format ngspice
+    magic::ext2spice cthresh 0
+    magic::ext2spice subcircuit top on
+    magic::ext2spice -o ${cell}_flat.spice
+
+    set handle [open ${cell}_flat.spice r]
+    set text [string map {"\n+" " "} [read $handle]]
+    close $handle
+    set wired {}
+    set coupled {}
+    foreach line [split $text \n] {
+        switch -glob -- $line {
+            .subckt* { lappend wired {*}[lrange $line 2 end] }
+            X*       { lappend wired {*}[lsearch -all -inline -not [lrange $line 1 end] *=*] }
+            C*       { lappend coupled {*}[lrange $line 1 2] }
+        }
+    }
+    foreach net [lsort -unique $coupled] {
+        if {$net ni $wired} {
+            lappend extra "Rfloat[llength $extra] $net VSS 1e15"
+        }
+    }
+    return [merge ${cell}_flat.spice ../$cell.spice $cell $generator $extra]
 }
