@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 
 .param edge = 50p
-.param clk_on = 5n  cycles = 120  span = 30m
+.param clk_on = 5n  cycles = 80  span = 20m
 .param ramp_end = {clk_on + cycles * 10n}
 
 * ------------------------------------------------------------------ detector source
@@ -22,8 +22,9 @@ xrep     vdd 0 vdd vdd vth_pin rep_det cm peak_detector
 xcwvth   vth_pin    0  cparasitic c=3f
 
 * ------------------------------------------------------------------ differential ramp
-* The difference steps 0.5 mV from one clock edge to the next, from -30 mV
-* at the first edge to +30 mV at the last.
+* The difference steps 0.5 mV from one clock edge to the next, from -20 mV
+* at the first edge to +20 mV at the last, more than five sigma of the
+* offset either way (sigma 3.5 mV over 20 samples).
 vramp    ramp       0  pwl(0 {-span} {clk_on} {-span} {ramp_end} {span})
 binp     inp_src    0  v = v(cm) + 0.5 * v(ramp)
 binn     inn_src    0  v = v(cm) - 0.5 * v(ramp)
