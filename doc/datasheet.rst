@@ -14,7 +14,7 @@ of a 24 GHz level-sensing radar, ahead of an on-chip doubler. It covers
 11.6 to 12.4 GHz from 1.08 to 1.32 V and -40 to 125 C in eight
 overlapping bands.
 
-The tank is a differential transmission line of 0.42 nH with its centre
+The tank is a differential transmission line of 0.46 nH with its centre
 tap at VDD and a Q of 12. Seven groups of Metal1 to Metal4 strips lie
 under the line, and each group is split into a half under each conductor.
 An NMOS switch joins the two halves of a group at the virtual ground, which
@@ -143,22 +143,21 @@ RST_N must be high in normal mode, because THERM is held at code 0 while
 it is low. Process corners are those of the kit's models, with the
 passives and the npn13G2 taken at the worst-case or best-case corner
 that stresses the MOS corner (section 4), and at the other pairings in
-section 13.
+section 14.
 
 4. Performance
 ==============
 
-The figures of this section come from the sign-off runs of a clean-clone
-``.ci/run`` of commit 7b1570d on 2026-12-24 (``signoff run
-signoff/vco12.toml`` and ``signoff run signoff/vco12_crossings.toml``).
-The first ended SIGNOFF PASS.
+The figures of this section come from the sign-off runs of the clean-clone CI run of commit a8a0fa3 on 2026-12-24
+(``signoff run signoff/vco12.toml`` and ``signoff run
+signoff/vco12_crossings.toml``). Both ended SIGNOFF PASS.
 The first covers the five corners of the specification: typical (tt,
 1.2 V, 27 C), slow_cold and slow_hot (ss, wcs passives, 1.08 V),
 fast_cold and fast_hot (ff, bcs passives, 1.32 V). Each figure is the
 worst over the corners that its row covers, at the corner named. Every
-bench simulates the core as extracted from its layout, with the other
-blocks as schematics, and the comparator bench holds the comparator and a
-detector replica alone. The model rows compare the Verilog-A model with
+bench simulates the core, the buffer, the detector and the comparator as
+extracted from their layouts, with core_passives as a schematic, and the
+comparator bench holds the comparator and a detector replica alone. The model rows compare the Verilog-A model with
 the extracted core, the phase noise is a model estimate (section 8), the
 logic rows come from the sequencer RTL in Icarus and the flow rows from
 the routed sequencer.
@@ -174,12 +173,12 @@ the routed sequencer.
      - Source
    * - tuning_low, lowest frequency (ADCW 7)
      - at most 11.6 GHz
-     - 11.333 GHz
+     - 11.262 GHz
      - fast_hot
      - extracted, tune bench
    * - tuning_high, highest frequency (ADCW 0)
      - at least 12.4 GHz
-     - 12.691 GHz
+     - 12.760 GHz
      - slow_cold
      - extracted, tune bench
    * - band_order, frequency rises as ADCW falls
@@ -189,22 +188,22 @@ the routed sequencer.
      - extracted, tune bench
    * - band_overlap, least adjacent overlap
      - at least 40 MHz
-     - 59.0 MHz
+     - 65.1 MHz
      - fast_hot
      - extracted, tune bench
    * - swing, least output swing into 40 fF
      - at least 300 mVpp
-     - 392.6 mVpp
+     - 473.4 mVpp
      - slow_hot
      - extracted, tune bench
    * - startup, EN to 90% amplitude
      - at most 10 ns
-     - 8.84 ns
+     - 7.82 ns
      - slow_hot
      - extracted, startup bench
    * - supply_current
      - at most 14 mA
-     - 6.86 mA
+     - 6.87 mA
      - typical
      - extracted, idd bench
    * - selftest_running, mask
@@ -224,37 +223,37 @@ the routed sequencer.
      - extracted, detect bench
    * - function_typical, frequency at ADCW 3, VTUNE 0.55 V
      - 11.6 to 12.4 GHz
-     - 11.827 GHz
+     - 11.799 GHz
      - typical
      - extracted, main bench
    * - function_corners, swing at ADCW 3, VTUNE 0.55 V
      - at least 300 mVpp
-     - 601.6 mVpp
+     - 685.9 mVpp
      - slow_hot
      - extracted, main bench
    * - tail_headroom, at 1.08 V and -40 C
      - at least 0 mV
-     - 110.2 mV
+     - 99.4 mV
      - slow_cold
      - extracted, tail bench
    * - device_stress, at 1.32 V
      - at most 1.5 V
-     - 1.433 V
+     - 1.481 V
      - slow_cold
      - extracted, stress bench
    * - model_agreement, model against transistors at ADCW 3, VTUNE 0.55 V
      - at most 1%
-     - 0.115%
+     - 0.124%
      - slow_hot
      - model against extracted core, model bench
    * - phase_noise, at 1 MHz
      - at most -95 dBc/Hz
-     - -105.08 dBc/Hz
+     - -104.79 dBc/Hz
      - typical
      - model estimate, extracted core, pn bench
    * - phase_noise_stretch (stretch)
      - at most -100 dBc/Hz
-     - -105.08 dBc/Hz
+     - -104.79 dBc/Hz
      - typical
      - model estimate, pn bench
    * - logic_bench, failing cases
@@ -284,7 +283,7 @@ the routed sequencer.
      - routed sequencer, flow bench
    * - startup_noise (own row), noise source over .noise
      - at most 1
-     - 0.887
+     - 0.881
      - fast_cold
      - extracted, tanknoise bench
    * - selftest_dead_top (own row), mask stopped at code 7
@@ -294,9 +293,9 @@ the routed sequencer.
      - extracted, selftest bench
    * - comparator_offset (own row), 3 sigma of 20 samples
      - at most 25 mV
-     - 11.2 mV
+     - 11.0 mV
      - typical
-     - schematic, comparator bench
+     - extracted, comparator bench
    * - selftest_mismatch_slow_hot (own row), right decisions
      - 1
      - 1 in 20 of 20 samples
@@ -307,8 +306,8 @@ The rows kept at the crossings of MOS against passives read as follows,
 from the second run (extracted core). The crossings are ss_bcs_hot_low
 (ss, bcs, 1.08 V, 125 C), ss_bcs_cold_high (ss, bcs, 1.32 V, -40 C),
 ff_wcs_hot_low (ff, wcs, 1.08 V, 125 C) and ff_wcs_cold_high (ff, wcs,
-1.32 V, -40 C). Both band edges keep 50 MHz or more beyond 11.6 and
-12.4 GHz there. Section 13 gives the run at all eight crossings.
+1.32 V, -40 C). Both band edges keep 165 MHz or more beyond 11.6 and
+12.4 GHz there. Section 14 gives the run at all eight crossings.
 
 .. list-table::
    :header-rows: 1
@@ -320,11 +319,11 @@ ff_wcs_hot_low (ff, wcs, 1.08 V, 125 C) and ff_wcs_cold_high (ff, wcs,
      - Crossing
    * - crossing_tuning_low, lowest frequency (ADCW 7)
      - at most 11.6 GHz
-     - 11.532 GHz
+     - 11.435 GHz
      - ss_bcs_hot_low
    * - crossing_tuning_high, highest frequency (ADCW 0)
      - at least 12.4 GHz
-     - 12.452 GHz
+     - 12.565 GHz
      - ff_wcs_cold_high
    * - crossing_band_order
      - 1
@@ -332,15 +331,15 @@ ff_wcs_hot_low (ff, wcs, 1.08 V, 125 C) and ff_wcs_cold_high (ff, wcs,
      - every crossing
    * - crossing_band_overlap, least adjacent overlap
      - at least 40 MHz
-     - 54.2 MHz
+     - 59.2 MHz
      - ff_wcs_hot_low
    * - crossing_swing, least output swing
      - at least 300 mVpp
-     - 463.6 mVpp
+     - 546.4 mVpp
      - ff_wcs_hot_low
    * - crossing_stress, strongest tank
      - at most 1.5 V
-     - 1.415 V
+     - 1.468 V
      - ss_bcs_cold_high
    * - selftest_mismatch_crossing, right decisions
      - 1
@@ -348,11 +347,12 @@ ff_wcs_hot_low (ff, wcs, 1.08 V, 125 C) and ff_wcs_cold_high (ff, wcs,
      - ff_wcs_hot_low
 
 The detector margins without mismatch at ADCW 7 and VTUNE 0.1 V are given
-below, from single ``signoff sim signoff/vco12.toml detect --samples 0``
-runs of commit 11c51b2 (extracted core), whose detect circuit the later
-commits leave unchanged. The disabled margin does not
-depend on the MOS corner, so it is least at 1.08 V and 125 C, at slow_hot
-and at ff_wcs_hot_low alike.
+below, from single ``signoff sim ... detect --samples 0`` runs of commit
+0254b3f, whose circuit differs from that of the CI run only in the
+comparator's netlist (the same extraction with its fingers merged). The
+disabled margin does not depend on the MOS corner, so it is least at
+1.08 V and 125 C, at slow_hot and at ff_wcs_hot_low alike. Typical and the
+fast corners were not run this way.
 
 .. list-table::
    :header-rows: 1
@@ -361,29 +361,30 @@ and at ff_wcs_hot_low alike.
    * - Corner
      - Running margin (mV)
      - Disabled margin (mV)
-   * - typical
-     - 170.0
-     - 79.1
    * - slow_hot
-     - 63.4
+     - 71.5
      - 73.7
-   * - fast_cold
-     - 217.6
-     - 82.0
+   * - ff_wcs_hot_low
+     - 74.3
+     - 73.7
 
 Over the 20 mismatch samples of the detect bench in the CI run, the
-running margin is 163.1 mV or more at typical, 52.5 mV or more at
-slow_hot and 65.6 mV or more at ff_wcs_hot_low, and the disabled margin
-is 70.6 mV or more at typical and 62.2 mV or more at slow_hot and
+running margin is 159.9 mV or more at typical, 62.3 mV or more at
+slow_hot and 66.9 mV or more at ff_wcs_hot_low, and the disabled margin
+is 71.3 mV or more at typical and 63.2 mV or more at slow_hot and
 ff_wcs_hot_low. Every decision is right. The own rows
 selftest_mismatch_slow_hot and selftest_mismatch_crossing hold these
-decisions.
+decisions. The drawn detector's bases carry about 4 fF more than the
+schematic's estimate, which costs part of the running margin
+(doc/failures.rst, 7.3), while the stronger tank of the re-centred plan
+adds to it.
 
 The input-referred offset of the comparator over its 20 mismatch samples
-has a mean of 0.78 mV and a sigma of 3.48 mV (comparator bench, same CI
-run). The own row comparator_offset holds the mean plus 3 sigma, 11.2 mV,
-at 25 mV or less, so that with three sigma of the detector's own margin
-spread at slow_hot (23.1 mV) it fits within the least margin of 63.4 mV.
+has a mean of -0.78 mV and a sigma of 3.94 mV (comparator bench, same CI
+run, extracted comparator). The own row comparator_offset holds the mean
+plus 3 sigma, 11.0 mV, at 25 mV or less, so that with three sigma of the
+detector's own margin spread at slow_hot (16.9 mV) it fits within the
+least margin of 71.5 mV.
 
 5. Band plan
 ============
@@ -391,10 +392,10 @@ spread at slow_hot (23.1 mV) it fits within the least margin of 63.4 mV.
 The bands are listed below at the typical corner and at the two crossings
 of MOS against passives where the plan lies highest (ss MOS, bcs
 passives, 1.08 V, 125 C) and lowest (ff MOS, wcs passives, 1.32 V,
--40 C). Each band spans VTUNE 1.0 V (bottom) to 0.1 V (top). The typical
-figures come from the tune bench of the clean-clone CI run of 7b1570d,
-and the crossings from the tune bench of ``make crossings`` at commit
-564392e, all on the extracted core.
+-40 C). Each band spans VTUNE 1.0 V (bottom) to 0.1 V (top). The figures
+come from the tune bench of the clean-clone CI run of commit a8a0fa3 on 2026-12-24 (signoff/vco12.toml at typical and
+signoff/vco12_crossings.toml at the crossings), with the core, the
+buffer, the detector and the comparator extracted from their layouts.
 
 .. list-table::
    :header-rows: 1
@@ -408,66 +409,70 @@ and the crossings from the tune bench of ``make crossings`` at commit
      - ff, wcs, 1.32 V, -40 C bottom (GHz)
      - ff, wcs, 1.32 V, -40 C top (GHz)
    * - 0
-     - 12.440
-     - 12.802
-     - 12.841
-     - 13.155
-     - 12.052
-     - 12.452
+     - 12.486
+     - 12.901
+     - 12.895
+     - 13.248
+     - 12.099
+     - 12.565
    * - 1
-     - 12.223
-     - 12.571
-     - 12.640
-     - 12.945
-     - 11.826
-     - 12.210
+     - 12.241
+     - 12.641
+     - 12.668
+     - 13.010
+     - 11.844
+     - 12.291
    * - 2
-     - 12.011
-     - 12.347
-     - 12.442
-     - 12.737
-     - 11.606
-     - 11.975
+     - 12.004
+     - 12.388
+     - 12.445
+     - 12.775
+     - 11.598
+     - 12.026
    * - 3
-     - 11.806
-     - 12.130
-     - 12.248
-     - 12.534
-     - 11.396
-     - 11.751
+     - 11.776
+     - 12.145
+     - 12.227
+     - 12.546
+     - 11.364
+     - 11.774
    * - 4
-     - 11.609
-     - 11.921
-     - 12.058
-     - 12.336
-     - 11.194
-     - 11.535
+     - 11.557
+     - 11.912
+     - 12.016
+     - 12.324
+     - 11.140
+     - 11.534
    * - 5
-     - 11.418
-     - 11.720
-     - 11.874
-     - 12.144
-     - 11.000
-     - 11.329
+     - 11.347
+     - 11.689
+     - 11.812
+     - 12.110
+     - 10.927
+     - 11.305
    * - 6
-     - 11.235
-     - 11.527
-     - 11.696
-     - 11.959
-     - 10.815
-     - 11.132
+     - 11.146
+     - 11.475
+     - 11.615
+     - 11.904
+     - 10.724
+     - 11.088
    * - 7
-     - 11.067
-     - 11.351
-     - 11.532
-     - 11.788
-     - 10.645
-     - 10.952
+     - 10.962
+     - 11.282
+     - 11.435
+     - 11.716
+     - 10.539
+     - 10.890
 
-The least overlap of adjacent bands is 109.1 MHz at typical (ADCW 5 and
-6), 84.2 MHz at the high crossing and 132.2 MHz at the low one (both
-ADCW 5 and 6). ADCW 7 reaches down to 11.532 GHz at the high crossing and
-ADCW 0 up to 12.452 GHz at the low one.
+The least overlap of adjacent bands is 128.6 MHz at typical, 92.6 MHz at
+the high crossing and 160.7 MHz at the low one (all ADCW 5 and 6). ADCW 7
+reaches down to 11.435 GHz at the high crossing and ADCW 0 up to
+12.565 GHz at the low one, so both edges keep 165 MHz of spare. The plan
+is wider than that of the first release (11.532 and 12.452 GHz), because
+the merged extractions now take the kit's post-layout MOS model, which
+removes the model's own wiring allowance from the pair's capacitance
+(doc/failures.rst, 7.12), and the line gap of 9.57 um re-centres it.
 
 6. Self-test
 ============
@@ -545,7 +550,7 @@ The inputs are constrained against CLK as below.
      - a fifth of the period for the strip drivers and the tester
 
 The clock carries 0.1 ns of uncertainty. The table gives the worst slack
-of each check from the flow bench in the clean-clone CI run of 7b1570d
+of each check from the flow bench in the clean-clone CI run of commit a8a0fa3 on 2026-12-24
 (routed layout of the sequencer).
 
 .. list-table::
@@ -582,7 +587,7 @@ model/vco12.va is a Verilog-A model of the macro, compiled by OpenVAF in
    f = \frac{1}{2 \pi \sqrt{L \, (C_0 + n \, C_s + C_v)}}, \qquad
    C_v = C_{v,mid} + \frac{C_{v,span}}{2} \tanh\frac{V_{TUNE} - V_{mid}}{V_{width}}
 
-L is the 0.2094 nH of one half of the line (spice/tank_line.spice), n is
+L is the 0.2286 nH of one half of the line (spice/tank_line.spice), n is
 the number of strip groups on, decoded from the ADCW pins, and the
 capacitances are per side. The fit holds C_v,mid at half the span, so C_0
 includes the lower end of the varactor. The oscillator is a pair of
@@ -599,8 +604,8 @@ varactor gates. The points lie on ADCW 1, 2, 4 and 5, with four VTUNE
 levels on each of ADCW 2 and ADCW 4, and none lies at ADCW 3 or at VTUNE
 0.55 V. A transient of the model is
 then compared with the transistors at that point. The table gives the fit
-and the agreement at each corner from the sign-off run of a clean-clone ``.ci/run`` of commit 7b1570d (``signoff run signoff/vco12.toml``) (model against the
-extracted core).
+and the agreement at each corner from the sign-off run of the clean-clone CI run of commit a8a0fa3 on 2026-12-24
+(``signoff run signoff/vco12.toml``), model against the extracted blocks.
 
 .. list-table::
    :header-rows: 1
@@ -618,60 +623,60 @@ extracted core).
      - Swing (mVpp)
      - rms (MHz)
    * - typical
-     - 0.089
-     - 11.816
-     - 11.826
-     - 730.2
-     - 29.48
-     - 48.31
-     - 0.266
-     - 0.138
-     - 802
-     - 4.69
+     - 0.096
+     - 11.786
+     - 11.798
+     - 656.9
+     - 30.21
+     - 50.71
+     - 0.263
+     - 0.139
+     - 913
+     - 5.09
    * - slow_cold
      - 0.084
-     - 11.652
-     - 11.662
-     - 744.3
-     - 33.23
-     - 49.13
-     - 0.362
-     - 0.126
-     - 766
-     - 5.17
+     - 11.602
+     - 11.612
+     - 672.8
+     - 33.75
+     - 51.50
+     - 0.358
+     - 0.132
+     - 869
+     - 6.06
    * - slow_hot
-     - 0.115
-     - 11.661
-     - 11.674
-     - 735.3
-     - 33.64
-     - 54.56
-     - 0.243
-     - 0.169
-     - 597
-     - 5.57
+     - 0.124
+     - 11.606
+     - 11.620
+     - 664.1
+     - 34.44
+     - 56.50
+     - 0.241
+     - 0.171
+     - 681
+     - 5.88
    * - fast_cold
-     - 0.063
-     - 11.949
-     - 11.957
-     - 727.6
-     - 25.53
-     - 42.98
-     - 0.257
+     - 0.067
+     - 11.954
+     - 11.962
+     - 651.6
+     - 26.32
+     - 44.90
+     - 0.254
      - 0.116
-     - 858
-     - 4.22
+     - 994
+     - 4.69
    * - fast_hot
-     - 0.065
-     - 12.030
-     - 12.038
-     - 693.4
-     - 26.19
-     - 64.37
+     - 0.068
+     - 12.044
+     - 12.052
+     - 617.0
+     - 27.18
+     - 65.86
      - 0.100 (held)
-     - 0.202
-     - 649
-     - 4.27
+     - 0.201
+     - 759
+     - 4.61
 
 The plot shows the model at typical against the transistor points of the
 tune bench (band edges) and the model bench (grid and comparison point),
@@ -684,7 +689,7 @@ At fast_hot the step of the C-V law lies at or below the lowest grid level
 of 0.1 V, so the fit holds its centre at that level. The rms column is the
 fit's residual over the ten grid points. The model's amplitude is one
 value for all codes, the mean of the grid points, while the transistors
-swing 743 to 864 mVpp across the codes at typical.
+swing 872 to 957 mVpp across the grid points at typical.
 
 8. Phase-noise estimate
 =======================
@@ -713,8 +718,9 @@ bias resistors through the tuning gain measured between 0.50 and 0.60 V.
 The bench hands the terms to the Verilog-A model, whose pn_dbc gives the
 first term, and checks it against its own form within 0.01 dB. The
 thermal noise of an rppd resistor in .noise is checked against 4kTR on
-every run. The table gives the terms at typical from the sign-off run of a clean-clone ``.ci/run`` of commit 7b1570d (``signoff run signoff/vco12.toml``) (model
-estimate, extracted core).
+every run. The table gives the terms at typical from the sign-off run of
+the clean-clone CI run of commit a8a0fa3 on 2026-12-24 (``signoff run signoff/vco12.toml``), a model estimate on the
+extracted blocks.
 
 .. list-table::
    :header-rows: 1
@@ -723,21 +729,21 @@ estimate, extracted core).
    * - Term
      - Value
    * - Frequency f0 (transistors), model frequency
-     - 11.826 GHz, 11.818 GHz
+     - 11.798 GHz, 11.788 GHz
    * - Tank Q, parallel resistance (differential)
-     - 9.99, 318.1 ohm
+     - 9.91, 342.4 ohm
    * - Differential tank amplitude (peak), carrier power Ps
-     - 0.895 V, 1.26 mW (1.0 dBm)
+     - 0.933 V, 1.27 mW (1.0 dBm)
    * - Noise factor F
-     - 5.23 (7.2 dB)
+     - 5.50 (7.4 dB)
    * - Flicker corner fc
-     - 1.56 MHz
+     - 1.60 MHz
    * - Tuning gain KVCO
-     - -109 MHz/V
+     - -120 MHz/V
    * - Tank term and FM term at 1 MHz
-     - -105.11 dBc/Hz, -127.50 dBc/Hz
+     - -104.82 dBc/Hz, -126.67 dBc/Hz
    * - L(100 kHz), L(1 MHz), L(10 MHz)
-     - -76.99, -105.08, -128.52 dBc/Hz
+     - -76.66, -104.79, -128.28 dBc/Hz
 
 The estimate meets the limit of -95 dBc/Hz at 1 MHz and the stretch row
 of -100 dBc/Hz. The tail mirror outputs MT1 and MT2 give nearly all of
@@ -745,7 +751,7 @@ the 1/f noise referred to the tank, and the flicker term raises L(1 MHz)
 by about 4 dB. .noise works about the DC operating point, so noise that
 only the running oscillation folds to the carrier (tail noise near twice
 the carrier, for example) is not in the estimate. The resonance of the
-tank with the tails off lies at 12.04 GHz against 11.83 GHz running, and
+tank with the tails off lies at 11.98 GHz against 11.80 GHz running, and
 the Q leaves out the running pair's output conductance, so it is slightly
 high.
 
@@ -773,8 +779,8 @@ size is noted beside the device in the schematic.
      - C1 0.255 pF and varactor coupling 2.9 pF (cap_cmim); VTUNE feeds
        1.6 kohm, well feeds 10 kohm and strip returns 36 kohm (rppd)
    * - cml_buffer
-     - coupling 19 fF, pair 12 um / 0.13 um, rppd loads 243 ohm, 30
-       mirror units, enable switch 80 um / 0.13 um
+     - coupling 22 fF, pair 12 um / 0.13 um in 2 um fingers, rppd
+       loads 243 ohm, 30 mirror units, enable switch 80 um / 0.13 um
    * - peak_detector
      - coupling 59 fF (k of 0.89), npn13G2 followers, equal-unit rppd
        divider at 0.893 VTH (25 and 3 units), 42 kohm emitter sinks,
@@ -963,8 +969,9 @@ The core has its own configuration (signoff/vco_core.toml) with one row,
 the tail headroom at 1.08 V and -40 C on the extracted core. The core
 bench runs it with the tank line, core_passives, the buffer and the
 detector around the core, at ADCW 7 and VTUNE 0.1 V. The table gives the
-figures of ``signoff run signoff/vco_core.toml`` in the clean-clone CI run
-of 7b1570d, from the extracted layout.
+figures of ``signoff run signoff/vco_core.toml`` in the clean-clone CI run of commit a8a0fa3 on 2026-12-24, from the
+extracted layout. The buffer and the detector around the core are
+schematics in this bench.
 
 .. list-table::
    :header-rows: 1
@@ -974,28 +981,32 @@ of 7b1570d, from the extracted layout.
      - Headroom (mV)
      - Limit (mV)
    * - typical
-     - 148.3
+     - 137.4
      - at least 0
    * - slow_cold, slow_hot
-     - 110.1
+     - 99.4
      - at least 0
    * - fast_cold, fast_hot
-     - 193.0
+     - 182.3
      - at least 0
 
-The headroom is less than on the first drawn core (161.3 mV at slow_cold),
-because the enable switches are half as wide and the tails carry 2.0 mA
-instead of 1.7 mA.
+The headroom was 110.1 mV at slow_cold in the first release. It fell with
+the change of the merged extraction to the kit's post-layout MOS model
+(section 11.1) and the re-centred line, whose shares were not separated.
 
 10.6 Effect on the bands
 ------------------------
 
-The drawn core lowers every band. The table compares the tune bench at
-the typical corner on the schematic core
+The drawn core lowers every band. The table is the record of the first
+release (commit 7b1570d), which compared the tune bench at the typical
+corner on the schematic core
 (``signoff sim signoff/vco12.toml tune --corner typical --schematic``) and
-on the extracted core (clean-clone CI run of 7b1570d), both with the band
-plan that is centred on the extraction. The schematic core carries no wire
-loads inside the core.
+on the extracted core, both with the band plan that was then centred on
+the extraction. The schematic core carries no wire loads inside the core.
+Since then the merged extraction takes the kit's post-layout MOS model and
+the line is re-centred, so the extracted column no longer describes the
+present design, whose bands section 5 gives. The comparison was not run
+again.
 
 .. list-table::
    :header-rows: 1
@@ -1017,12 +1028,153 @@ loads inside the core.
      - 659.2 mVpp
      - 706.8 mVpp
 
-11. Verification
+11. Buffer, detector and comparator layouts
+===========================================
+
+The buffer, the detector and the comparator are drawn in Magic from the
+kit's device generators, each by its own script (layout/cml_buffer.tcl,
+layout/peak_detector.tcl and layout/strongarm.tcl), which ``make layout``
+runs with the core. Each script holds its sizes in one table at the top,
+equal to the schematic's, and no block holds an isolbox, so the sign-off
+tool's own LVS (Magic and netgen) judges each one. Every configuration of
+the macro simulates the extraction of all four drawn blocks. The wire
+loads of routes inside a drawn block are in its extraction, while the
+estimates of the routes between blocks stay in the analog part of the
+macro (spice/vco12_rf.spice) and in the load of each block's bench, since
+the top level is not drawn. They are 3 fF per side from the tank to the
+buffer and 2 fF to the detector, 4 fF per output to the doubler, 3 fF on
+NBIAS, 2 fF on EN, 5 fF each on DET, REF, CLK and TEST, 3 fF on VTH and
+3 fF on CMP.
+
+The table gives the size, the matching and the wiring capacitance of each
+block, the last as the sign-off tool reports it (NAME.wiring_fF) from its
+extraction in the clean-clone CI run of commit a8a0fa3 on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 52 16
+
+   * - Block
+     - Size (um)
+     - Matching
+     - Wiring (fF)
+   * - cml_buffer
+     - 32.25 x 38.13
+     - pair as two-finger units sharing their drains, M1 and M2
+       alternating on one diffusion with a dummy finger at each end; R5
+       and R6 side by side; C1 and C2 mirrored; OUTP and OUTN leaving on
+       one axis; tail as 30 copies of the core's diode unit
+     - 268.1
+   * - peak_detector
+     - 53.63 x 102.64
+     - Q1, Q3 and Q2 in one row of the kit's npn13G2 cells with the
+       replica in the middle; the 28 divider units common-centroid in one
+       row with dummies at the ends and the centre; C1 and C2, and C3 and
+       C4, mirrored
+     - 480.1
+   * - strongarm
+     - 23.00 x 35.33
+     - input pair as a cross-quad of two-finger halves with dummy fingers
+       at both ends; the latch, reset and tail rows mirrored about the
+       axis with dummies at the row ends; crossings of P1, P2, LN and LP
+       only on Metal5
+     - 100.2
+
+The pictures below are rendered from the GDS by ``make picture``, the
+buffer first, then the detector and the comparator.
+
+.. image:: cml_buffer_layout.png
+   :width: 45%
+
+.. image:: peak_detector_layout.png
+   :width: 45%
+
+.. image:: strongarm_layout.png
+   :width: 45%
+
+11.1 Buffer
+-----------
+
+The pair's gates are strapped on Metal3, M1's above the row and M2's
+below it, and the sources join on a Metal2 strap along the middle of the
+row. Each drain leaves at the end of its finger away from its own gate,
+so it crosses only the strap of the other device, which is in phase with
+it. OUTN and OUTP each carry about 4.7 fF and GP and GN 4.2 fF of
+wiring. Magic gives one device a finger, so the layout script also writes
+a netlist whose parallel fingers are merged into devices of the
+schematic's form (scripts/fingers.tcl, as for the core), which the sign-off
+tool matches against the schematic and simulates. The bench runs in 0.5 s
+a corner on it instead of 7 s. The kit's MOS model depends on the finger
+count, and the tool's own extraction of one device a finger gives each
+finger the outer fringe of a whole device, so it reads less: at typical,
+598.4 mVpp against 673.8 mVpp on the merged netlist, in runs of the buffer
+bench outside the sign-off.
+
+The merged netlists of the core and the buffer set the kit's parameter
+pre_layout to 0, as the tool's own extraction does, so that the model does
+not add its own allowance for wiring that the extraction already holds
+(doc/failures.rst, 7.12).
+
+11.2 Detector
+-------------
+
+The npn13G2 cells are the kit's own, read from its GDS library with their
+layers kept, since the kit's DRC deck refuses the generator's. Their
+substrate rings take contact strips and Metal1 from the script. The
+rppd bodies get their EXTBlock layer as a read-only cell. The 25 units of
+R1 and the 3 of R2 share one centroid in a row of 31 strips, with R2 at
+offsets of -12, +5 and +7 pitches from the centre. The bases carry 4.7 to
+4.9 fF of wiring, which costs about 17 mV of the running margin at typical
+against the schematic's 1 fF estimate (doc/failures.rst, 7.3).
+
+11.3 Comparator
+---------------
+
+The generator's own vias are off and the script places every via, since
+the generator's Metal2 comes too close to the gate strap of the 0.5 um
+devices. Every ring of a row takes the height of its tallest device so
+that the shared contact bars of abutted rings line up. The routing was
+balanced until the systematic offset of the extraction was +0.45 mV at
+0.1 V of common mode and +0.25 mV at 0.45 V (ramp deck at typical, run
+outside the sign-off). A planted slip leaves out the via2 from the gate of
+M12 to the LP track of the cross-coupling, and LVS refuses it.
+
+11.4 Block sign-off
+-------------------
+
+Each block has its own configuration of kind analog
+(signoff/cml_buffer.toml, signoff/peak_detector.toml and
+signoff/strongarm.toml) with one row on the block alone. The table gives
+the least figure of each over the five corners in the clean-clone CI run of commit a8a0fa3 on 2026-12-24, from the
+extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 22 20 22
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+   * - buffer_swing, drawn buffer alone
+     - at least 300 mVpp
+     - 536.7 mVpp
+     - slow_hot
+   * - detector_margin, drawn detector alone
+     - at least 25 mV
+     - 73.7 mV
+     - slow_hot
+   * - comparator_decision, drawn comparator alone
+     - 1
+     - 1
+     - every corner
+
+12. Verification
 ================
 
 The analog benches are plain ngspice decks run by the sign-off tool at
-each corner, and every one simulates the core as extracted from its
-layout. The model, pn, logic and flow benches are Tcl commands that the
+each corner, and every one simulates the core, the buffer, the detector
+and the comparator as extracted from their layouts. The model, pn, logic and flow benches are Tcl commands that the
 sign-off tool runs. The table lists what each one holds.
 
 .. list-table::
@@ -1068,6 +1220,19 @@ sign-off tool runs. The table lists what each one holds.
    * - core
      - the same circuit for the drawn core alone (configuration vco_core)
      - sat_margin_mv
+   * - buffer
+     - cml_buffer alone (configuration cml_buffer), inputs driven at
+       0.33 V peak per side and 12.4 GHz through 160 ohm, 40 fF per output
+     - swing_mvpp
+   * - detector
+     - peak_detector alone (configuration peak_detector), inputs driven at
+       0.33 V peak per side and 11.6 GHz through 160 ohm and then stopped,
+       read before the edge of a clocked comparator
+     - margin_mv, running_mv, stopped_mv
+   * - latch
+     - strongarm alone (configuration strongarm) at 100 MHz, 25 mV of
+       either sign at 0.1 and 0.45 V of common mode, into a kit buffer
+     - correct
    * - stress
      - whole circuit at 1.32 V, every terminal pair of every kit device
      - v_max
@@ -1177,13 +1342,13 @@ other input unknown, across CLK edges, with CLK itself unknown, over 30
 clocked cycles with TEST high, and over all 32 patterns of TEST, CMP and
 ADCW. The count of unknown bits is logic.reset_unknowns.
 
-12. Planted faults
+13. Planted faults
 ==================
 
 Each planted fault is a patch that the sign-off tool applies to a copy of
 the project, rebuilds and runs against one row, and its first lines say
 that it is a deliberate test bug. The table lists them with the result of
-the clean-clone CI run of commit 7b1570d.
+the clean-clone CI run of commit a8a0fa3 on 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -1193,17 +1358,17 @@ the clean-clone CI run of commit 7b1570d.
      - Slip
      - Row
      - Result
-   * - buffer_load
-     - a load resistor of the output buffer drawn 16 um long instead of
-       1.6 um
-     - function_corners
+   * - buffer_load (cml_buffer)
+     - a load resistor of the output buffer entered 16 um long instead of
+       1.6 um, in the schematic and the layout alike
+     - buffer_swing
      - caught, 0 mVpp at all five corners
    * - tail_fingers
      - the tail mirror outputs MT1 and MT2 entered with 2 units where 20
        are meant, in the schematic and the layout alike, so the
        oscillation dies away
      - phase_noise (model estimate)
-     - caught, -75.58 dBc/Hz
+     - caught, -76.72 dBc/Hz
    * - sequencer_step
      - the band code taken from cycle[2:0] instead of cycle[3:1], so the
        sequencer steps every cycle
@@ -1218,8 +1383,13 @@ the clean-clone CI run of commit 7b1570d.
      - the generator's nBuLay left unwidened
      - drc
      - caught, four nmosi.d errors of the kit's DRC deck
+   * - strongarm_via (strongarm)
+     - the via2 from the gate of M12 to the LP track of the latch's
+       cross-coupling left out of the layout
+     - lvs
+     - caught, 25 nets in the layout against 24 in the schematic
 
-13. Crossed corners
+14. Crossed corners
 ===================
 
 The corners of the specification pair slow MOS devices with worst-case
@@ -1233,9 +1403,53 @@ tail, stress and self-test rows. The sign-off tool judges every row, and
 its own table and values are the record (doc/crossings.md and
 doc/crossings.csv, each headed by its commit and date).
 
-The run at commit 564392e ended SIGNOFF PASS, with all 11 rows met at the
-eight crossings. In that run the core is its extracted layout and the
-other blocks are schematics. The tool's status column reads "met on the
-schematic" in a configuration of kind models, but the cell file of each of
-its 49 simulations names vco_core as extracted by the project.
+The run at commit a8a0fa3 (whose working tree differed from it only in
+the documents, hence the stamp a8a0fa3-dirty) ended SIGNOFF PASS, with
+all 11 rows met at the eight crossings. In that run the core, the buffer,
+the detector and the comparator are simulated from their extractions and
+core_passives is a schematic. The tool's status column reads "met on the
+schematic" in a configuration of kind models, but the cell files of its
+simulations name the four drawn blocks as extracted. The table gives the
+worst figure of each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Row
+     - Limit
+     - Worst
+     - Crossing
+   * - lowest frequency (ADCW 7, VTUNE 1.0 V)
+     - at most 11.6 GHz
+     - 11.435 GHz
+     - ss_bcs_hot_low
+   * - highest frequency (ADCW 0, VTUNE 0.1 V)
+     - at least 12.4 GHz
+     - 12.565 GHz
+     - ff_wcs_cold_high
+   * - least adjacent overlap
+     - at least 40 MHz
+     - 56.4 MHz
+     - ff_bcs_hot_low
+   * - least swing
+     - at least 300 mVpp
+     - 546.4 mVpp
+     - ff_wcs_hot_low
+   * - start-up, EN to 90% amplitude
+     - at most 10 ns
+     - 7.75 ns
+     - ff_wcs_hot_low
+   * - tail headroom at 1.08 V and -40 C
+     - at least 0 mV
+     - 101.9 mV
+     - ss_bcs_cold_low
+   * - device stress at 1.32 V
+     - at most 1.5 V
+     - 1.481 V
+     - ss_wcs_cold_high
+   * - self-test decisions, with and without mismatch
+     - 1
+     - 1
+     - every crossing
 

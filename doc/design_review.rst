@@ -327,7 +327,7 @@ fix and the run that covers it, with that run's result.
        on the schematic" in a configuration of kind models, so the
        datasheet's section on the crossings states which netlist each
        block was.
-     - Datasheet, section 13.
+     - Datasheet, section 14.
    * - 19
      - The main bench read the frequency from 10.2 to 16 ns while the
        varactor gates were still recovering from the enable step (time
@@ -405,3 +405,67 @@ fix and the run that covers it.
      - Flow bench in the clean-clone CI run of 7b1570d: setup slack
        4.632 ns (slow) and 5.364 ns (fast), hold 0.374 ns and 0.098 ns,
        no route violation (routed sequencer).
+
+6. Findings on the drawn buffer, detector and comparator
+========================================================
+
+The plan for drawing the buffer, the detector and the comparator was
+reviewed from the specification, the plan and the landed design, and the
+drawn blocks were then run in the whole circuit. The table gives each case
+with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - 27
+     - Drawing a block drops the estimates of routes between blocks. Most
+       of the leaves' wire loads were routes outside the cell (tank to
+       buffer 3 fF and to detector 2 fF per side, buffer to doubler 4 fF,
+       NBIAS 3 fF, DET and REF 5 fF each, VTH, CLK, TEST, CMP). The top
+       level is SPICE, so without 5 fF per side on TP and TN every
+       frequency would read about 35 MHz high.
+     - major
+     - Only the estimates of routes inside a drawn cell (the detector
+       bases) go. Those between blocks stand in spice/vco12_rf.spice and
+       in the load of each block bench (buffer, detector, latch) and of
+       the core and comparator benches.
+     - Every row of the macro with the four drawn blocks, and the three
+       block benches, in the clean-clone CI run of commit a8a0fa3: vco12 and vco12_crossings SIGNOFF PASS
+       with the four drawn blocks, function_typical 11.799 GHz and the
+       least swing 473.4 mVpp (slow_hot); buffer_swing 536.7 mVpp,
+       detector_margin 73.7 mV and comparator_decision 1 on the blocks
+       alone. ``make crossings`` at a8a0fa3: SIGNOFF PASS, 11 of 11 rows.
+   * - 28
+     - The CI budget does not close. From 137.1 CPU-minutes, three block
+       configurations and the later divider and tuning-gain benches give
+       more than 150.
+     - minor
+     - The buffer_load fault runs on the buffer's own bench instead of
+       the main bench at every corner, and the drawn buffer is simulated
+       from a netlist with its fingers merged (174 devices become 5).
+     - README table of the clean-clone CI run of commit a8a0fa3: 22 min 33 s and 148.3
+       CPU-minutes on eight cores. The first run with the drawn blocks
+       took 157.7, and the comparator was then also simulated from a
+       merged netlist with a shorter offset ramp (doc/failures.rst,
+       7.13).
+   * - 30
+     - The merged extractions of the core and the buffer simulated the
+       kit's MOS model with its default pre_layout=1, which adds an
+       allowance for wiring that the extraction already holds. With
+       pre_layout=0 on the core, the main bench at typical read
+       12.315 GHz where the project's netlist read 11.789 GHz. Scaled
+       by the same ratio, the lowest band at fast_hot (11.333 GHz) would
+       read about 11.84 GHz, over the 11.6 GHz edge.
+     - major
+     - The merge writes pre_layout=0, as the sign-off tool's own
+       extraction does, and the line gap goes from 6.34 to 9.57 um to
+       re-centre the bands (doc/failures.rst, 7.12).
+     - the clean-clone CI run of commit a8a0fa3: tuning_low 11.262 GHz (fast_hot), tuning_high
+       12.760 GHz (slow_cold), and 11.435 and 12.565 GHz at the binding
+       crossings, 165 MHz inside each edge.

@@ -518,3 +518,71 @@ the note says otherwise. No row of the specification is missed by them.
   RST was moved clear of the latch tracks, each drain leaves on its own
   side and the two cross only on Metal5, and the rails run the full width.
   The offset is +0.45 mV at 0.1 V and +0.25 mV at 0.45 V.
+
+7.8 Buffer swing lost to its drawn wiring
+  The first drawn buffer, with single 1 um fingers alternating on their own
+  diffusions, gave 72% of the schematic's swing on the buffer bench
+  (349.0 mVpp at slow_hot against 487.5). Its outputs carried 13 to 14 fF
+  of wiring, most of it to CS, its gates 9 fF, and its twelve separate
+  drains per side twice the junction of shared ones. In the whole circuit
+  the main bench at typical fell from 804.6 to 609.2 mVpp. The pair is
+  now drawn as two-finger units that share their drains, alternating on
+  one diffusion, with a Metal2 source strap along the middle of the row,
+  drains leaving away from their own gate, and the gate straps on
+  Metal3. The outputs carry 4.5 and 4.8 fF and the gates 4.2 fF. Since
+  the layout alone reached 402 mVpp on the bench at slow_hot, the pair
+  takes 2 um fingers (ng 6) and C1 and C2 grow from 19 to 22 fF, which
+  restores the gate swing that the drawn gate wiring takes.
+
+7.9 Miller coupling of the buffer drains
+  With the drains leaving over their own gate strap, OUTN coupled 1.3 fF to
+  GP, and with a source strap along the lower half of 1 um fingers
+  1.5 fF. Each drain now leaves at the end of its finger away from its
+  own gate and crosses only the other device's strap, which is in phase
+  with it.
+
+7.10 No operating point on the merged buffer netlist
+  Magic leaves each rppd body as a node that only capacitors touch, and
+  ngspice found no operating point on the merged netlist and fell back to
+  a transient one. The buffer's script ties each such node to VSS through
+  1e15 ohm before the merge.
+
+7.11 Buffer extraction simulated one device a finger
+  signoff's own extraction of the buffer holds 174 MOS devices, one a
+  finger, and the whole circuit's main bench took 167 s instead of 77 s
+  at typical. The buffer's layout script writes a merged netlist with the
+  same finger merge as the core (scripts/fingers.tcl), which signoff
+  matches against the schematic, and the bench takes 0.5 s a corner.
+
+7.12 Pre-layout model flag on the merged extractions
+  The merged netlists of the core and the buffer left the kit's MOS
+  parameter pre_layout at its default of 1, which lengthens the overlap
+  and the charge length of every device to stand in for wiring that a
+  schematic lacks. signoff's own extraction writes pre_layout=0. On the
+  merged netlists the extracted wiring was therefore counted twice. With
+  pre_layout=0 on the core alone the main bench at typical read
+  12.315 GHz instead of 11.789 GHz, 469 MHz of it from the pair and 18 MHz
+  from the varactors. With pre_layout=0 on the merged buffer, the buffer
+  bench read 673.8 mVpp at typical instead of 591.7 mVpp. The
+  merge now writes pre_layout=0, and the line gap goes from 6.34 to
+  9.57 um (0.457 nH differential) to re-centre the bands. The tune bench
+  then reads 11.435 GHz at ss_bcs_hot_low and 12.565 GHz at
+  ff_wcs_cold_high, 165 MHz inside each edge, against 68 and 52 MHz in
+  the first release, since less fixed capacitance at the tank widens the
+  range.
+
+7.13 CI over its CPU budget with the drawn blocks
+  The first clean-clone CI run with the three drawn blocks took 157.7
+  CPU-minutes of user time (23 min 43 s on eight cores), over the 150 of
+  the budget. The self-test bench alone took 32.6 minutes for its five
+  corners, against 26.3 before. Runs of one self-test corner on edited
+  copies of its netlist (outside the sign-off) put about 80 s of its
+  352 s on the detector's extraction and 13 s on the comparator's. The
+  detector's cost lies in the 42 rppd body nodes that only capacitors and
+  the tool's 1e15 ohm ties reach: merging the 28 parallel divider units
+  into one device each saved nothing, and joining the body nodes saved
+  57 s. Those nodes hold 435 of the detector's 480 fF of wiring and are
+  part of the tool's own extraction, so they stay. The comparator is now
+  simulated from its merged netlist, as the core and the buffer are, and
+  the comparator bench ramps over +-20 mV instead of +-30 mV in 80 clock
+  cycles, which still spans more than five sigma of its offset.

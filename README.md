@@ -14,8 +14,9 @@ The whole macro is built at transistor level. Leaf cells are xschem
 schematics on the kit's devices, the levels above are hand-written SPICE,
 and the self-test sequencer is SystemVerilog, simulated with the analog
 blocks under ngspice's d_cosim in Icarus. The core (pair, varactors, tail
-mirror and switches) is drawn in Magic from the kit's device generators,
-and every bench simulates its extraction. A Verilog-A model carries the
+mirror and switches), the output buffer, the peak detector and the
+comparator are drawn in Magic from the kit's device generators, and every
+bench simulates their extraction. A Verilog-A model carries the
 frequency against VTUNE and ADCW, the amplitude and the Leeson terms,
 fitted at each corner from transistor runs, and the sequencer goes
 through the kit's stock OpenROAD flow.
@@ -25,7 +26,7 @@ through the kit's stock OpenROAD flow.
                   |
         +---------+---------+     strip groups 1..7, P and N halves
         |     tank_line     |================================+
-        |  0.42 nH, Q = 12  |                                |
+        |  0.46 nH, Q = 12  |                                |
         +--TP-----------TN--+                        +-------+--------+
            |             |                           | vco_core       |
            +------+------+-------------------------->| pair, varactors|<-- VTUNE (core_passives)
@@ -43,70 +44,77 @@ through the kit's stock OpenROAD flow.
 The table gives the worst figure of each row of the specification, and of
 the project's own rows, over the corners that the row covers. The figures
 come from the `signoff run signoff/vco12.toml` of a clean-clone `.ci/run`
-of commit 7b1570d on 2026-12-24, which ended SIGNOFF PASS. It simulated
-the extracted core (Magic, flattened, with the isolbox added back) and the
-schematics of the other blocks at typical, slow_cold, slow_hot, fast_cold
-and fast_hot. The model rows compare the Verilog-A model with the
-extracted core, the phase noise is a model estimate, the logic rows come
-from the sequencer RTL in Icarus and the flow rows from the routed
-sequencer.
+of commit a8a0fa3 on 2026-12-24, which ended SIGNOFF PASS. It simulated
+the core, the output buffer, the peak detector and the comparator as
+extracted from their layouts (Magic, flattened, the core with its isolbox
+added back) and core_passives as a schematic, at typical, slow_cold,
+slow_hot, fast_cold and fast_hot. The model rows compare the Verilog-A
+model with the extracted blocks, the phase noise is a model estimate, the
+logic rows come from the sequencer RTL in Icarus and the flow rows from
+the routed sequencer.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| tuning_low, lowest frequency (ADCW 7) | at most 11.6 GHz | 11.333 GHz | fast_hot | extracted |
-| tuning_high, highest frequency (ADCW 0) | at least 12.4 GHz | 12.691 GHz | slow_cold | extracted |
+| tuning_low, lowest frequency (ADCW 7) | at most 11.6 GHz | 11.262 GHz | fast_hot | extracted |
+| tuning_high, highest frequency (ADCW 0) | at least 12.4 GHz | 12.760 GHz | slow_cold | extracted |
 | band_order, frequency rises as ADCW falls | 1 | 1 | every corner | extracted |
-| band_overlap, least adjacent overlap | at least 40 MHz | 59.0 MHz | fast_hot | extracted |
-| swing, least output swing into 40 fF | at least 300 mVpp | 392.6 mVpp | slow_hot | extracted |
-| startup, EN to 90% amplitude | at most 10 ns | 8.84 ns | slow_hot | extracted |
-| supply_current | at most 14 mA | 6.86 mA | typical | extracted |
+| band_overlap, least adjacent overlap | at least 40 MHz | 65.1 MHz | fast_hot | extracted |
+| swing, least output swing into 40 fF | at least 300 mVpp | 473.4 mVpp | slow_hot | extracted |
+| startup, EN to 90% amplitude | at most 10 ns | 7.82 ns | slow_hot | extracted |
+| supply_current | at most 14 mA | 6.87 mA | typical | extracted |
 | selftest_running, mask | 255 | 255 | every corner | extracted |
 | selftest_disabled, mask | 0 | 0 | every corner | extracted |
 | selftest_mismatch, right decisions | 1 | 1 in 20 of 20 samples | typical | extracted |
-| function_typical, frequency at ADCW 3, VTUNE 0.55 V | 11.6 to 12.4 GHz | 11.827 GHz | typical | extracted |
-| function_corners, swing at ADCW 3, VTUNE 0.55 V | at least 300 mVpp | 601.6 mVpp | slow_hot | extracted |
-| tail_headroom, at 1.08 V and -40 C | at least 0 mV | 110.2 mV | slow_cold | extracted |
-| device_stress, at 1.32 V | at most 1.5 V | 1.433 V | slow_cold | extracted |
-| model_agreement, at ADCW 3, VTUNE 0.55 V | at most 1% | 0.115% | slow_hot | model against extracted |
-| phase_noise, at 1 MHz | at most -95 dBc/Hz | -105.08 dBc/Hz | typical | model estimate |
-| phase_noise_stretch (stretch) | at most -100 dBc/Hz | -105.08 dBc/Hz | typical | model estimate |
+| function_typical, frequency at ADCW 3, VTUNE 0.55 V | 11.6 to 12.4 GHz | 11.799 GHz | typical | extracted |
+| function_corners, swing at ADCW 3, VTUNE 0.55 V | at least 300 mVpp | 685.9 mVpp | slow_hot | extracted |
+| tail_headroom, at 1.08 V and -40 C | at least 0 mV | 99.4 mV | slow_cold | extracted |
+| device_stress, at 1.32 V | at most 1.5 V | 1.481 V | slow_cold | extracted |
+| model_agreement, at ADCW 3, VTUNE 0.55 V | at most 1% | 0.124% | slow_hot | model against extracted |
+| phase_noise, at 1 MHz | at most -95 dBc/Hz | -104.79 dBc/Hz | typical | model estimate |
+| phase_noise_stretch (stretch) | at most -100 dBc/Hz | -104.79 dBc/Hz | typical | model estimate |
 | logic_bench, failing cases | 0 | 0 | | RTL |
 | logic_reset, unknown output bits | 0 | 0 | | RTL |
 | flow_routing, route violations | 0 | 0 | | routed sequencer |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 4.632 ns, 0.374 ns | slow | routed sequencer |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 5.364 ns, 0.098 ns | fast | routed sequencer |
-| startup_noise (own row), noise source over .noise | at most 1 | 0.887 | fast_cold | extracted |
+| startup_noise (own row), noise source over .noise | at most 1 | 0.881 | fast_cold | extracted |
 | selftest_dead_top (own row), mask stopped at code 7 | 127 | 127 | every corner | extracted |
-| comparator_offset (own row), 3 sigma of 20 samples | at most 25 mV | 11.2 mV | typical | schematic |
+| comparator_offset (own row), 3 sigma of 20 samples | at most 25 mV | 11.0 mV | typical | extracted |
 | selftest_mismatch_slow_hot (own row), right decisions | 1 | 1 in 20 of 20 samples | slow_hot | extracted |
 
-The planted faults buffer_load, tail_fingers and sequencer_step were
-caught in the same run (function_corners 0 mVpp, phase_noise
--75.58 dBc/Hz, logic_bench 14 failing cases).
+The planted faults tail_fingers and sequencer_step were caught in the
+same run (phase_noise -76.72 dBc/Hz, logic_bench 14 failing cases).
+
+The drawn blocks each have a configuration of their own, whose rows hold
+the block alone on its extraction. In the same CI run each ended SIGNOFF
+PASS, and each caught its planted fault.
+
+| Configuration | Row | Limit | Worst | Corner |
+|---|---|---|---|---|
+| signoff/cml_buffer.toml | buffer_swing | at least 300 mVpp | 536.7 mVpp | slow_hot |
+| signoff/peak_detector.toml | detector_margin | at least 25 mV | 73.7 mV | slow_hot |
+| signoff/strongarm.toml | comparator_decision | 1 | 1 | every corner |
+| signoff/vco_core.toml | tail_headroom (core bench) | at least 0 mV | 99.4 mV | slow_cold |
+
+The buffer_load fault (a buffer load ten times too long) reads 0 mVpp at
+every corner of the buffer's bench, strongarm_via (a missing via2 of the
+latch's cross-coupling) fails LVS, and core_nbulay fails DRC. The
+macro's least swing keeps 58% of margin over its 300 mVpp limit.
 
 At the crossings of signoff/vco12_crossings.toml (same run, extracted
-core) the lowest band reads 11.532 GHz at ss/bcs, 1.08 V, 125 C, and the
-highest 12.452 GHz at ff/wcs, 1.32 V, -40 C, so both edges keep 50 MHz or
-more. The least overlap is 54.2 MHz at ff/wcs, 1.08 V, 125 C. The device
-stress reads 1.415 V at ss/bcs, 1.32 V, -40 C, and the self-test decided
-right in 20 of 20 mismatch samples at ff/wcs, 1.08 V, 125 C, with running
-margins of 65.6 mV or more and disabled margins of 62.2 mV or more. The
-tune and main benches let the varactor gates settle before they measure
-(doc/failures.rst, 3.10 and 3.11). The tune bench's edges lie within
-3 MHz of 40 ns runs, and the main bench reads within 0.1 MHz of a run
-that reads from 35.5 ns.
+blocks) the lowest band reads 11.435 GHz at ss/bcs, 1.08 V, 125 C, and
+the highest 12.565 GHz at ff/wcs, 1.32 V, -40 C, so both edges keep
+165 MHz. The least overlap is 59.2 MHz at ff/wcs, 1.08 V, 125 C, the
+device stress reads 1.468 V at ss/bcs, 1.32 V, -40 C, and the self-test
+decided right in 20 of 20 mismatch samples at ff/wcs, 1.08 V, 125 C, with
+running margins of 66.9 mV or more and disabled margins of 63.2 mV or
+more.
 
-`make crossings` at commit 564392e, which adds the other four crossings
+`make crossings` at commit a8a0fa3, which adds the other four crossings
 and the start-up and tail benches, ended SIGNOFF PASS with 11 of 11 rows
-met (extracted core). Its least overlap is 52.1 MHz at ff/bcs, 1.08 V,
-125 C, its slowest start 6.35 ns at ff/wcs, 1.08 V, 125 C, and its
-highest stress 1.433 V at ss/wcs, 1.32 V, -40 C.
-
-The configuration signoff/vco12_crossings.toml holds the tuning, swing,
-stress and self-test rows at the crossings where the first band plan
-missed, and signoff/vco_core.toml the drawn core alone (DRC, extraction,
-tail_headroom on the core bench, 110.1 mV at slow_cold, and two planted
-layout faults). Their figures are in the datasheet.
+met (extracted blocks). Its least overlap is 56.4 MHz at ff/bcs, 1.08 V,
+125 C, its slowest start 7.75 ns at ff/wcs, 1.08 V, 125 C, and its
+highest stress 1.481 V at ss/wcs, 1.32 V, -40 C.
 
 Open items are listed in [signoff/pending](signoff/pending). Only the
 two rows of the drawn core that the sign-off tool cannot judge stand
@@ -140,10 +148,11 @@ make main
 make test
 ```
 
-`make layout` draws the core into build/layout (GDS, Magic cells and the
-extracted netlist that the benches simulate), `make picture` renders it to
-doc/vco_core_layout.png, and `make isolbox` checks the isolbox of the
-drawn core, which the sign-off tool's LVS cannot match.
+`make layout` draws the four blocks into build/layout (a GDS each, and the
+merged extractions of the core and the buffer that the benches simulate),
+`make layout-NAME` draws one of them, `make picture` renders each to
+doc/NAME_layout.png, and `make isolbox` checks the isolbox of the drawn
+core, which the sign-off tool's LVS cannot match.
 
 `make model` compiles the Verilog-A model (part of `make build`), `make
 flow` runs the stock OpenROAD flow on the sequencer into build/flow and
@@ -153,37 +162,40 @@ plots under doc/, each stamped with its generator and commit.
 
 CI runs `.ci/run`, which installs its packages and calls `make test`.
 
-The last clean-clone run of `.ci/run` on record (commit 6c4bfa3, empty
-HOME, 8 cores) took 22 min 57 s wall and 137.1 CPU-minutes of user time
+The last clean-clone run of `.ci/run` on record (commit a8a0fa3, empty
+HOME, 8 cores) took 22 min 33 s wall and 148.3 CPU-minutes of user time
 (1.9 of system time), against the aims of 30 minutes and 150
-CPU-minutes. It ended with the same verdicts as the run of 7b1570d, and
-every figure of the results table was the same. Its simulations and
-command benches ran for 143.7 minutes in all, read from the start and end
-of each run's log, which counts the waits of runs that shared the cores.
-The same benches ran 10% to 30% longer than in the run of 7b1570d (122.5
-CPU-minutes), so the figures vary with the load of the machine. The
-shares of the benches were:
+CPU-minutes. Its simulations and command benches ran for 150.7 minutes in
+all, read from the start and end of each run's log, which counts the
+waits of runs that shared the cores. The run before it, of the same
+circuit with the comparator simulated one device a finger and a wider
+offset ramp, took 157.7 CPU-minutes (doc/failures.rst, 7.13). The shares
+of the benches were:
 
 | Configuration | Bench | Minutes | Share |
 |---|---|---|---|
-| vco12 | selftest, five corners | 26.3 | 18.3% |
-| vco12 | tune, five corners | 20.4 | 14.2% |
-| vco12_crossings | tune, four crossings | 15.9 | 11.1% |
-| vco12 | model, five corners | 14.2 | 9.9% |
-| vco12 | stress | 11.2 | 7.8% |
-| vco12 | buffer_load fault (main, five corners) | 11.0 | 7.7% |
-| vco12 | detect, 20 samples at typical and at slow_hot | 8.4 | 5.9% |
-| vco12 | comparator, 20 samples | 8.0 | 5.6% |
-| vco12 | startup | 7.1 | 5.0% |
-| vco12 | main | 5.6 | 3.9% |
-| vco12_crossings | detect, 20 samples | 3.9 | 2.7% |
-| vco12 | tail, idd and tanknoise | 3.5 | 2.4% |
-| vco_core | core bench, extraction, DRC and faults | 2.4 | 1.7% |
-| vco12_crossings | stress | 1.9 | 1.3% |
-| vco12 | tail_fingers fault (pn) | 1.7 | 1.2% |
-| vco12 | flow | 1.3 | 0.9% |
-| vco12 | pn | 0.8 | 0.5% |
+| vco12 | selftest, five corners | 31.1 | 20.6% |
+| vco12 | tune, five corners | 22.3 | 14.8% |
+| vco12_crossings | tune, four crossings | 17.9 | 11.9% |
+| vco12 | model, five corners | 16.0 | 10.6% |
+| vco12 | stress, with its post step | 11.7 | 7.8% |
+| vco12 | detect, 20 samples at typical and at slow_hot | 9.1 | 6.0% |
+| vco12 | startup | 8.2 | 5.5% |
+| vco12 | main | 7.7 | 5.1% |
+| vco12 | comparator, 20 samples | 7.3 | 4.8% |
+| vco12_crossings | detect, 20 samples | 4.7 | 3.1% |
+| vco12 | tail, idd and tanknoise | 4.4 | 2.9% |
+| vco_core | core bench, extraction, DRC and faults | 2.3 | 1.5% |
+| vco12_crossings | stress, with its post step | 2.2 | 1.5% |
+| cml_buffer, peak_detector, strongarm | block benches, DRC and faults | 1.9 | 1.3% |
+| vco12 | tail_fingers fault (pn) | 1.7 | 1.1% |
+| vco12 | flow | 1.1 | 0.7% |
+| vco12 | pn | 1.0 | 0.7% |
 | vco12 | logic and the sequencer_step fault | 0.0 | 0.0% |
+
+The self-test bench is the largest share. The detector's extraction
+holds 42 rppd body nodes that only capacitors reach, which cost it about
+a fifth of its time.
 
 `make crossings` runs `signoff run crossings/crossings.toml` outside CI.
 That configuration includes signoff/vco12_crossings.toml and adds the
@@ -199,14 +211,14 @@ date of the run. It gives the tool four cores, or `CROSSINGS_CORES`.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics and symbols |
-| layout/ | Magic script of the drawn core |
+| layout/ | Magic scripts of the drawn core, buffer, detector and comparator |
 | spice/ | vco12_rf.spice (analog part), vco12.spice (top level), tank_line.spice |
 | rtl/ | self-test sequencer and its d_cosim wrapper |
 | tb/ | sequencer testbench, reset test and behavioural model of the analog side |
 | model/ | Verilog-A model and its fit |
 | flow/ | stock OpenROAD flow of the sequencer: settings, constraints, flow script |
 | benches/ | ngspice decks and the Tcl command benches (model, pn, logic) |
-| scripts/ | Tcl scripts behind the make targets, the stress, raw-file and Leeson measurements and the isolbox check |
+| scripts/ | Tcl scripts behind the make targets, the stress, raw-file and Leeson measurements, the isolbox check and the finger merge of extracted netlists |
 | signoff/ | configurations, cell list, locked limits, pending list |
 | crossings/ | configuration of every crossed corner |
 | doc/ | datasheet, design review, design failure notes |
