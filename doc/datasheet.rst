@@ -1255,7 +1255,7 @@ sign-off tool runs. The table lists what each one holds.
        corner
 
 The plot shows the start of the startup bench at typical (whole circuit,
-extracted core), from ``make plots``.
+extracted blocks), from ``make plots``.
 
 .. image:: startup.png
    :width: 80%
