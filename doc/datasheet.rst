@@ -1110,8 +1110,8 @@ finger the outer fringe of a whole device, so it reads less: at typical,
 598.4 mVpp against 673.8 mVpp on the merged netlist, in runs of the buffer
 bench outside the sign-off.
 
-The merged netlists of the core and the buffer set the kit's parameter
-pre_layout to 0, as the tool's own extraction does, so that the model does
+The merged netlists of the core, the buffer and the comparator set the
+kit's parameter pre_layout to 0, as the tool's own extraction does, so that the model does
 not add its own allowance for wiring that the extraction already holds
 (doc/failures.rst, 7.12).
 
@@ -1136,8 +1136,10 @@ devices. Every ring of a row takes the height of its tallest device so
 that the shared contact bars of abutted rings line up. The routing was
 balanced until the systematic offset of the extraction was +0.45 mV at
 0.1 V of common mode and +0.25 mV at 0.45 V (ramp deck at typical, run
-outside the sign-off). A planted slip leaves out the via2 from the gate of
-M12 to the LP track of the cross-coupling, and LVS refuses it.
+outside the sign-off). Like the buffer, the comparator is simulated from
+a netlist that its layout script writes with the fingers merged. A planted
+slip leaves out the via2 from the gate of M12 to the LP track of the
+cross-coupling, and LVS refuses it.
 
 11.4 Block sign-off
 -------------------

@@ -87,7 +87,8 @@ same run (phase_noise -76.72 dBc/Hz, logic_bench 14 failing cases).
 
 The drawn blocks each have a configuration of their own, whose rows hold
 the block alone on its extraction. In the same CI run each ended SIGNOFF
-PASS, and each caught its planted fault.
+PASS, and the buffer and the comparator each caught their planted fault
+(the detector has none).
 
 | Configuration | Row | Limit | Worst | Corner |
 |---|---|---|---|---|
@@ -149,9 +150,10 @@ make test
 ```
 
 `make layout` draws the four blocks into build/layout (a GDS each, and the
-merged extractions of the core and the buffer that the benches simulate),
-`make layout-NAME` draws one of them, `make picture` renders each to
-doc/NAME_layout.png, and `make isolbox` checks the isolbox of the drawn
+merged extractions of the core, the buffer and the comparator that the
+benches simulate), `make layout-NAME` draws one of them, `make picture`
+renders each to doc/NAME_layout.png, and `make isolbox` checks the
+isolbox of the drawn
 core, which the sign-off tool's LVS cannot match.
 
 `make model` compiles the Verilog-A model (part of `make build`), `make
