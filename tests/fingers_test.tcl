@@ -11,10 +11,27 @@ set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/t
     fingers_test.[pid]]
 file mkdir $scratch
 
+# The refused inputs are the good case with one number garbled and with
+# its subcircuit line left out.
+set handle [open [file join $cases flat_good.spice] r]
+set good [read $handle]
+close $handle
+foreach {case text} [list \
+        flat_garbled  [string map {as=0.5p as=0.5x} $good] \
+        flat_headless [regsub -line {^\.subckt .*$} $good {}]] {
+    set handle [open [file join $scratch $case.spice] w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
 proc merged {case {extra {}}} {
     global cases scratch
-    set out [file join $scratch $case.spice]
-    fingers::merge [file join $cases $case.spice] $out pair test $extra
+    set in [file join $cases $case.spice]
+    if {![file exists $in]} {
+        set in [file join $scratch $case.spice]
+    }
+    set out [file join $scratch $case.merged.spice]
+    fingers::merge $in $out pair test $extra
     set handle [open $out r]
     set lines [split [string trim [read $handle]] \n]
     close $handle
