@@ -36,7 +36,7 @@ xtank TP TN VDD 0 S1P S2P S3P S4P S5P S6P S7P S1N S2N S3N S4N S5N S6N S7N
 + tank_line inoise=-1
 xcore VDD 0 TP TN SP SN VGP VGN PW IREF EN BAND BAND BAND BAND BAND BAND BAND
 + S1P S2P S3P S4P S5P S6P S7P S1N S2N S3N S4N S5N S6N S7N vco_core
-xpass VDD 0 TP TN SP SN VGP VGN PW VTUNE
+xpass VDD 0 TP TN SP SN VGP VGN PW IREF VTUNE
 + S1P S2P S3P S4P S5P S6P S7P S1N S2N S3N S4N S5N S6N S7N core_passives
 xbuf  VDD 0 TP TN OUTP OUTN IREF EN cml_buffer
 xdet  VDD 0 TP TN VTH DET REF peak_detector

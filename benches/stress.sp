@@ -1,10 +1,14 @@
-* vco12 stress: peak voltage across every kit device terminal pair
+* vco12 stress: peak voltage across every kit device terminal pair, VTUNE 0.1 V
 * ------------------------------------------------------------------------------
-* stress.sp  whole circuit at high supply, all nodes saved
+* stress.sp  whole circuit at high supply from rest, low VTUNE end
 * ------------------------------------------------------------------------------
 
-* ADCW 0 at the low VTUNE end has the least tank capacitance, so the
-* highest tank resistance and amplitude.
+* ADCW 0 has the least tank capacitance, so the highest tank resistance and
+* amplitude. The run starts from rest with EN low and goes on until the
+* swing has settled, because the largest swing can come in the first
+* nanoseconds after EN, while the tails leave triode and the varactor gates
+* recover from the step of the sources. The high VTUNE end is the
+* stress_high bench: the sequencer's Icarus engine runs once per process.
 .param code = 0
 .param vtune = 0.1
 .param en_low = 0
@@ -14,8 +18,12 @@
 
 .control
 set num_threads=1
-set filetype=ascii
-tran 1p 14n 10n
+set filetype=binary
+
+* Internal nodes of the kit's models are no device terminals, and would
+* triple the raw file.
+save nointernals
+tran 1p 20n
 write stress.raw
 .endc
 .end

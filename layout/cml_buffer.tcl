@@ -7,8 +7,8 @@
 # 2 um fingers, drawn as two-finger units (source, drain, source) on one
 # shared diffusion, so that each drain serves two fingers; six fingers of
 # 2 um need half the gate and drain connections of twelve of 1 um. C1 and
-# C2 are 3.8 um square to make up for the gate wiring (see the
-# schematic). M3 is one device of 40 fingers. M4 is drawn as m units of
+# C2 are sized with the drawn gate wiring (see the schematic). M3 is one
+# device of 40 fingers. M4 is drawn as m units of
 # the core's mirror diode (four fingers of 2 um), so that the tail copies
 # the diode's geometry as well as its size. The resistors are straight
 # bars, since a bend would add 2 w to the length that LVS reads.
@@ -24,8 +24,8 @@ set size {
     R4  {w 0.5  l 20}
     R5  {w 2    l 1.6}
     R6  {w 2    l 1.6}
-    C1  {w 3.8  l 3.8}
-    C2  {w 3.8  l 3.8}
+    C1  {w 3.4  l 3.4}
+    C2  {w 3.4  l 3.4}
 }
 
 # ------------------------------------------------------------------ plan

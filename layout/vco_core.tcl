@@ -23,7 +23,7 @@ set size {
     mirror    {nf 4   w 2  l 0.5   drain 80   source 80}
     diode     {nf 4   w 2  l 0.5   drain 70   source 70}
     enable    {nf 40  w 2  l 0.13  drain 100  source 100}
-    strip     {nf 14  w 2  l 0.13  drain -45  source +45}
+    strip     {nf 20  w 2  l 0.13  drain -45  source +45}
 }
 
 # ------------------------------------------------------------------ plan

@@ -16,7 +16,7 @@ module vco12(OUTP, OUTN, VTUNE, ADCW0, ADCW1, ADCW2, VDD, VSS);
     // line. c0 holds everything that no pin moves, the varactor's lower
     // end included unless cv_mid is set apart from cv_span / 2. Defaults
     // are the model bench's fit at the typical corner.
-    parameter real l_h        = 0.2286e-9 from (0:inf);
+    parameter real l_h        = 0.2244e-9 from (0:inf);
     parameter real c0_f       = 656.9e-15 from (0:inf);
     parameter real cs_f       = 30.22e-15 from [0:inf);
     parameter real cv_mid_f   = 25.35e-15 from [0:inf);

@@ -155,27 +155,40 @@ proc stress::devices {lines} {
 
 # ------------------------------------------------------------------ waveforms
 
-# ngspice ASCII raw file: dict of lower-case node name -> list of values.
-proc stress::read_raw {path} {
+# Raw file: dict of lower-case node name -> list of values, for the nodes
+# of the devices given, and time.
+proc stress::read_raw {path devices} {
+    set wanted {time}
+    foreach device $devices {
+        foreach node [lindex $device 2] {
+            if {$node ne "0"} { lappend wanted "v($node)" }
+        }
+    }
     set waves [dict create]
-    dict for {name values} [raw::read $path] {
+    dict for {name values} [raw::read $path [lsort -unique $wanted]] {
         set name [string tolower $name]
         regexp {^v\((.*)\)$} $name -> name
         dict set waves $name $values
     }
-    if {[llength [lindex [dict values $waves] 0]] < 2} { error "$path: fewer than two points" }
+    if {![dict exists $waves time]} { error "$path: no time" }
+    if {[llength [dict get $waves time]] < 2} { error "$path: fewer than two points" }
     return $waves
 }
 
 # ------------------------------------------------------------------ worst pair
 
-# Largest |v(a) - v(b)| over every terminal pair of every device.
-# Returns {volts device model nodeA nodeB}.
+# Largest |v(a) - v(b)| over every terminal pair of every device. Returns
+# {volts device model nodeA nodeB point}. Each pair is bounded first by
+# the extremes of its two nodes, and only pairs whose bound can reach the
+# worst found so far are scanned point by point, so the result is that of
+# a full scan. Equal values go to the pair first in device order.
 proc stress::worst {devices waves} {
-    set best {}
-    set best_value -1.0
-    set length [llength [lindex [dict values $waves] 0]]
+    set length [llength [dict get $waves time]]
     set zero [lrepeat $length 0.0]
+
+    set extremes [dict create 0 {0.0 0.0}]
+    set pairs {}
+    set order 0
     foreach device $devices {
         lassign $device path model nodes
         set count [llength $nodes]
@@ -184,16 +197,38 @@ proc stress::worst {devices waves} {
                 set a [lindex $nodes $i]
                 set b [lindex $nodes $j]
                 if {$a eq $b} { continue }
-                set wave_a [wave $waves $a $zero $path]
-                set wave_b [wave $waves $b $zero $path]
-                foreach va $wave_a vb $wave_b {
-                    set difference [expr {abs($va - $vb)}]
-                    if {$difference > $best_value} {
-                        set best_value $difference
-                        set best [list $difference $path $model $a $b]
+                foreach node [list $a $b] {
+                    if {![dict exists $extremes $node]} {
+                        set wave [wave $waves $node $zero $path]
+                        dict set extremes $node [list \
+                            [tcl::mathfunc::min {*}$wave] [tcl::mathfunc::max {*}$wave]]
                     }
                 }
+                lassign [dict get $extremes $a] low_a high_a
+                lassign [dict get $extremes $b] low_b high_b
+                set bound [expr {max($high_a - $low_b, $high_b - $low_a)}]
+                lappend pairs [list $bound [incr order] $path $model $a $b]
             }
+        }
+    }
+    if {[llength $pairs] == 0} { error "no terminal pair to check" }
+
+    set best {}
+    set best_value -1.0
+    set best_order 0
+    foreach pair [lsort -real -decreasing -index 0 [lsort -integer -index 1 $pairs]] {
+        lassign $pair bound order path model a b
+        if {$bound < $best_value} { break }
+        set point 0
+        foreach va [wave $waves $a $zero $path] vb [wave $waves $b $zero $path] {
+            set difference [expr {abs($va - $vb)}]
+            if {$difference > $best_value
+                    || ($difference == $best_value && $order < $best_order)} {
+                set best_value $difference
+                set best_order $order
+                set best [list $difference $path $model $a $b $point]
+            }
+            incr point
         }
     }
     return $best
@@ -207,27 +242,41 @@ proc stress::wave {waves node zero path} {
 
 # ------------------------------------------------------------------ command
 
-# tclsh scripts/stress.tcl [DECK RAW]: prints v_max and the worst pair.
+# tclsh scripts/stress.tcl [DECK RAW ...]: prints the worst pair of each
+# raw file, each file's figure when there are several, and v_max over all
+# of them. With no arguments it reads the run folder of the sign-off tool.
 if {[info exists argv0] && [file tail $argv0] eq "stress.tcl"} {
-    # with no arguments, the run folder of the sign-off tool
-    if {[llength $argv] == 2} {
-        lassign $argv deck raw
+    if {[llength $argv] >= 2} {
+        set deck [lindex $argv 0]
+        set raws [lrange $argv 1 end]
     } elseif {[llength $argv] == 0 && [info exists ::env(SIGNOFF_DIR)]} {
         set deck [file join $::env(SIGNOFF_DIR) run.sp]
-        set raw  [file join $::env(SIGNOFF_DIR) stress.raw]
+        set raws [list [file join $::env(SIGNOFF_DIR) stress.raw]]
     } else {
-        puts stderr "usage: tclsh scripts/stress.tcl \[DECK RAW\]"
+        puts stderr "usage: tclsh scripts/stress.tcl \[DECK RAW ...\]"
         exit 2
     }
     if {[catch {
         set devices [stress::devices [stress::read_netlist $deck]]
-        set waves [stress::read_raw $raw]
-        lassign [stress::worst $devices $waves] volts path model a b
+        set lines {}
+        set v_max -1.0
+        foreach raw $raws {
+            set waves [stress::read_raw $raw $devices]
+            lassign [stress::worst $devices $waves] volts path model a b point
+            set time [lindex [dict get $waves time] $point]
+            lappend lines [format "stress worst pair in %s: %s (%s) %s to %s, %.4f V at %.3f ns" \
+                [file tail $raw] $path $model $a $b $volts [expr {$time * 1e9}]]
+            if {[llength $raws] > 1} {
+                lappend lines [format "%s = %.4f" [file rootname [file tail $raw]] $volts]
+            }
+            set v_max [expr {max($v_max, $volts)}]
+            unset waves
+        }
     } message]} {
         puts stderr "stress: $message"
         exit 1
     }
     puts "stress devices checked: [llength $devices]"
-    puts "stress worst pair: $path ($model) $a to $b"
-    puts [format "v_max = %.4f" $volts]
+    puts [join $lines \n]
+    puts [format "v_max = %.4f" $v_max]
 }

@@ -2,7 +2,7 @@
 * tank_line.spice  lumped differential line with seven strip groups
 * ------------------------------------------------------------------------------
 *
-* The line is two TopMetal1 conductors, 82.7 um wide at 9.57 um spacing and
+* The line is two TopMetal1 conductors, 82.7 um wide at 8.80 um spacing and
 * 994 um long, shorted to VDD at the far end. Strips 1 um wide at 1 um
 * spacing cross under each conductor on Metal1 to Metal4, odd layers shifted
 * by 1 um. Strip columns are dealt to the seven groups in turn (71 columns
@@ -28,25 +28,25 @@
 * is in series, which leaves 13.6 fF to VSS.
 *
 * Inductance of coplanar strips, mu0 K(k) / K(k') with k = s / (s + 2w) =
-* 0.0547, is 0.460 nH/mm, or 0.457 nH differential. The series loss sets
+* 0.0505, is 0.452 nH/mm, or 0.449 nH differential. The series loss sets
 * Q = 12 at 12 GHz. The self capacitance of the conductors is about
 * 0.02 fF/um, and their mutual capacitance, which goes as 1 / L' at the
-* same dielectric, 0.0256 fF/um. Both are referred to the terminals in the
+* same dielectric, 0.0261 fF/um. Both are referred to the terminals in the
 * same way.
 *
 * The conductors are 82.7 um wide so that each strip group couples more,
 * because the band step grows as the square of that coupling while the
-* switch capacitance stays put. The 9.57 um gap sets the inductance that
-* centres the bands on the drawn core, whose wiring adds fixed capacitance
-* at the tank and source nodes.
+* switch capacitance stays put. The 8.80 um gap sets the inductance that
+* centres the bands on the drawn core, whose wiring and strip switches add
+* fixed capacitance at the tank and source nodes.
 
 .subckt tank_line TP TN VDD VSS
 + S1P S2P S3P S4P S5P S6P S7P S1N S2N S3N S4N S5N S6N S7N
 + params: inoise=-1 nstep=2p
 
 * ------------------------------------------------------------------ line
-.param lhalf = 0.2286n
-.param rhalf = 1.436
+.param lhalf = 0.2244n
+.param rhalf = 1.410
 
 L1      TP      LP      {lhalf}
 R1      LP      VDD     {rhalf}
@@ -69,7 +69,7 @@ Inoise  TP      TN      dc 0 ac {density} trrandom(2 {nstep} 0 {density / sqrt(2
 
 Xself1  TP      VSS     cparasitic  c=6.6f
 Xself2  TN      VSS     cparasitic  c=6.6f
-Xmutual TP      TN      cparasitic  c=8.5f
+Xmutual TP      TN      cparasitic  c=8.6f
 
 * ------------------------------------------------------------------ strips, P half
 Xc1p    TP      S1P     cparasitic  c=62.2f

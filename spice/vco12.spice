@@ -22,6 +22,19 @@ xadcw1 adcw1_in ADCW1 VDD VSS sg13g2_buf_1
 xadcw2 adcw2_in ADCW2 VDD VSS sg13g2_buf_1
 xso    SO       so_out VDD VSS sg13g2_buf_1
 
+* ------------------------------------------------------------------ sequencer inputs
+* The bridges into the sequencer load nothing, so its gate inputs and
+* routes stand here: about 2.5 fF a gate input (the kit's Liberty) and
+* 2 fF of route. RST_N gates the clear and the eight outputs, CLK enters
+* the clock tree at one buffer, and each ADCW bit reaches about three
+* decoder gates.
+xcwreset reset_in VSS cparasitic C=25f
+xcwclkin clk_in   VSS cparasitic C=5f
+xcwtest  test_in  VSS cparasitic C=5f
+xcwadcw0 adcw0_in VSS cparasitic C=10f
+xcwadcw1 adcw1_in VSS cparasitic C=10f
+xcwadcw2 adcw2_in VSS cparasitic C=10f
+
 * ------------------------------------------------------------------ sequencer
 
 * Element 0 of each vector is the most significant bit of the module port.

@@ -22,7 +22,7 @@ xdrv6 G6 THERM6 VDD VSS sg13g2_buf_1
 * core and its passives
 xcore VDD VSS TP TN SP SN VGP VGN PW IREF EN G0 G1 G2 G3 G4 G5 G6
 + S1P S2P S3P S4P S5P S6P S7P S1N S2N S3N S4N S5N S6N S7N vco_core
-xpass VDD VSS TP TN SP SN VGP VGN PW VTUNE
+xpass VDD VSS TP TN SP SN VGP VGN PW IREF VTUNE
 + S1P S2P S3P S4P S5P S6P S7P S1N S2N S3N S4N S5N S6N S7N core_passives
 
 * output buffer into the doubler

@@ -87,7 +87,7 @@ check "output swing and common mode averaged" {
 
 check "line inductance from the tank model" {
     model::line_inductance [file join $here .. spice tank_line.spice]
-} "0.2286"
+} "0.2244"
 
 check "grid points read in order" {
     lmap point [model::read_grid [read_case grid_good.log] 3] {

@@ -17,11 +17,11 @@ C {devices/opin.sym} -400 -600 0 0 {name=p105 lab=OUTN}
 C {devices/ipin.sym} -400 -560 0 0 {name=p106 lab=NBIAS}
 C {devices/ipin.sym} -400 -520 0 0 {name=p107 lab=EN}
 T {input coupling and gate bias} 140 -790 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 200 -700 0 0 {name=C1 w=3.8e-6 l=3.8e-6}
+C {sg13g2_pr/cap_cmim.sym} 200 -700 0 0 {name=C1 w=3.4e-6 l=3.4e-6}
 C {devices/lab_pin.sym} 200 -730 0 0 {name=l1 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 200 -670 0 0 {name=l2 sig_type=std_logic lab=GP}
-T {22 fF, passes half the tank swing with the 4 fF of drawn gate wiring} 140 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -700 0 0 {name=C2 w=3.8e-6 l=3.8e-6}
+T {18 fF, passes about half the tank swing, gate peak held under the stress limit at 1.32 V} 140 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -700 0 0 {name=C2 w=3.4e-6 l=3.4e-6}
 C {devices/lab_pin.sym} 600 -730 0 0 {name=l3 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 600 -670 0 0 {name=l4 sig_type=std_logic lab=GN}
 T {matches C1} 540 -640 0 0 0.2 0.2 {}

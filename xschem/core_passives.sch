@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ------------------------------------------------------------------------------
-* core_passives.sch  feedback caps, varactor bias and strip returns
+* core_passives.sch  feedback caps, varactor and tail bias, strip returns
 * ------------------------------------------------------------------------------
 }
 G {}
@@ -32,6 +32,7 @@ C {devices/iopin.sym} -600 200 0 0 {name=p21 lab=S4N}
 C {devices/iopin.sym} -600 230 0 0 {name=p22 lab=S5N}
 C {devices/iopin.sym} -600 260 0 0 {name=p23 lab=S6N}
 C {devices/iopin.sym} -600 290 0 0 {name=p24 lab=S7N}
+C {devices/iopin.sym} -600 320 0 0 {name=p25 lab=NBIAS}
 T {Colpitts feedback and varactor coupling} -200 -560 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} -100 -450 0 0 {name=C1A model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -100 -480 0 1 {name=l1 sig_type=std_logic lab=TN}
@@ -119,3 +120,12 @@ C {sg13g2_pr/cap_cpara.sym} 200 500 0 0 {name=CW2 model=cparasitic C=2f spicepre
 C {devices/lab_pin.sym} 200 470 0 1 {name=l47 sig_type=std_logic lab=VGN}
 C {devices/lab_pin.sym} 200 530 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {2 fF} 230 495 0 0 0.2 0.2 {}
+T {tail bias decoupling} -200 650 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} -100 750 0 0 {name=CB1 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} -100 720 0 1 {name=l49 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} -100 780 0 1 {name=l50 sig_type=std_logic lab=VSS}
+T {7.4 pF, with CB2 holds NBIAS when EN rises and the tails leave triode} -70 745 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 750 0 0 {name=CB2 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 720 0 1 {name=l51 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 300 780 0 1 {name=l52 sig_type=std_logic lab=VSS}
+T {matches CB1, a MIM device is at most 75 um square} 330 745 0 0 0.2 0.2 {}

@@ -12,9 +12,9 @@ V {}
 S {}
 E {}
 L 4 -130 -10 130 -10 {}
-L 4 -130 250 130 250 {}
-L 4 -130 -10 -130 250 {}
-L 4 130 -10 130 250 {}
+L 4 -130 270 130 270 {}
+L 4 -130 -10 -130 270 {}
+L 4 130 -10 130 270 {}
 T {@symname} -60 110 0 0 0.3 0.3 {}
 T {@name} 135 -30 0 0 0.2 0.2 {}
 B 5 -152.5 7.5 -147.5 12.5 {name=VDD dir=inout}
@@ -44,15 +44,18 @@ T {VGN} -125 144 0 0 0.2 0.2 {}
 B 5 -152.5 167.5 -147.5 172.5 {name=PW dir=inout}
 L 4 -150 170 -130 170 {}
 T {PW} -125 164 0 0 0.2 0.2 {}
-B 5 -152.5 187.5 -147.5 192.5 {name=VTUNE dir=in}
+B 5 -152.5 187.5 -147.5 192.5 {name=NBIAS dir=inout}
 L 4 -150 190 -130 190 {}
-T {VTUNE} -125 184 0 0 0.2 0.2 {}
-B 5 -152.5 207.5 -147.5 212.5 {name=S1P dir=inout}
+T {NBIAS} -125 184 0 0 0.2 0.2 {}
+B 5 -152.5 207.5 -147.5 212.5 {name=VTUNE dir=in}
 L 4 -150 210 -130 210 {}
-T {S1P} -125 204 0 0 0.2 0.2 {}
-B 5 -152.5 227.5 -147.5 232.5 {name=S2P dir=inout}
+T {VTUNE} -125 204 0 0 0.2 0.2 {}
+B 5 -152.5 227.5 -147.5 232.5 {name=S1P dir=inout}
 L 4 -150 230 -130 230 {}
-T {S2P} -125 224 0 0 0.2 0.2 {}
+T {S1P} -125 224 0 0 0.2 0.2 {}
+B 5 -152.5 247.5 -147.5 252.5 {name=S2P dir=inout}
+L 4 -150 250 -130 250 {}
+T {S2P} -125 244 0 0 0.2 0.2 {}
 B 5 147.5 7.5 152.5 12.5 {name=S3P dir=inout}
 L 4 130 10 150 10 {}
 T {S3P} 125 4 0 1 0.2 0.2 {}

@@ -103,39 +103,39 @@ C {devices/lab_pin.sym} 920 280 0 1 {name=l38 sig_type=std_logic lab=TLN}
 C {devices/lab_pin.sym} 920 250 0 1 {name=l39 sig_type=std_logic lab=VSS}
 T {matches ME1} 945 260 0 0 0.2 0.2 {}
 T {strip switches, switch k joins the halves of group k} -200 400 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 500 0 0 {name=MS1 l=0.13u w=28u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 500 0 0 {name=MS1 l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -80 470 0 1 {name=l40 sig_type=std_logic lab=S1P}
 C {devices/lab_pin.sym} -120 500 0 0 {name=l41 sig_type=std_logic lab=THERM0}
 C {devices/lab_pin.sym} -80 530 0 1 {name=l42 sig_type=std_logic lab=S1N}
 C {devices/lab_pin.sym} -80 500 0 1 {name=l43 sig_type=std_logic lab=VSS}
-T {25 ohm on, strip branch Q near 28} -55 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 230 500 0 0 {name=MS2 l=0.13u w=28u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {17.5 ohm on, strip branch Q near 40, low loss for start-up at ADCW 7} -55 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 230 500 0 0 {name=MS2 l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 250 470 0 1 {name=l44 sig_type=std_logic lab=S2P}
 C {devices/lab_pin.sym} 210 500 0 0 {name=l45 sig_type=std_logic lab=THERM1}
 C {devices/lab_pin.sym} 250 530 0 1 {name=l46 sig_type=std_logic lab=S2N}
 C {devices/lab_pin.sym} 250 500 0 1 {name=l47 sig_type=std_logic lab=VSS}
 T {equal groups, equal switches} 275 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 500 0 0 {name=MS3 l=0.13u w=28u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 500 0 0 {name=MS3 l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 470 0 1 {name=l48 sig_type=std_logic lab=S3P}
 C {devices/lab_pin.sym} 540 500 0 0 {name=l49 sig_type=std_logic lab=THERM2}
 C {devices/lab_pin.sym} 580 530 0 1 {name=l50 sig_type=std_logic lab=S3N}
 C {devices/lab_pin.sym} 580 500 0 1 {name=l51 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 890 500 0 0 {name=MS4 l=0.13u w=28u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 890 500 0 0 {name=MS4 l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 910 470 0 1 {name=l52 sig_type=std_logic lab=S4P}
 C {devices/lab_pin.sym} 870 500 0 0 {name=l53 sig_type=std_logic lab=THERM3}
 C {devices/lab_pin.sym} 910 530 0 1 {name=l54 sig_type=std_logic lab=S4N}
 C {devices/lab_pin.sym} 910 500 0 1 {name=l55 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 500 0 0 {name=MS5 l=0.13u w=28u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 500 0 0 {name=MS5 l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1240 470 0 1 {name=l56 sig_type=std_logic lab=S5P}
 C {devices/lab_pin.sym} 1200 500 0 0 {name=l57 sig_type=std_logic lab=THERM4}
 C {devices/lab_pin.sym} 1240 530 0 1 {name=l58 sig_type=std_logic lab=S5N}
 C {devices/lab_pin.sym} 1240 500 0 1 {name=l59 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1550 500 0 0 {name=MS6 l=0.13u w=28u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 500 0 0 {name=MS6 l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1570 470 0 1 {name=l60 sig_type=std_logic lab=S6P}
 C {devices/lab_pin.sym} 1530 500 0 0 {name=l61 sig_type=std_logic lab=THERM5}
 C {devices/lab_pin.sym} 1570 530 0 1 {name=l62 sig_type=std_logic lab=S6N}
 C {devices/lab_pin.sym} 1570 500 0 1 {name=l63 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 500 0 0 {name=MS7 l=0.13u w=28u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 500 0 0 {name=MS7 l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1900 470 0 1 {name=l64 sig_type=std_logic lab=S7P}
 C {devices/lab_pin.sym} 1860 500 0 0 {name=l65 sig_type=std_logic lab=THERM6}
 C {devices/lab_pin.sym} 1900 530 0 1 {name=l66 sig_type=std_logic lab=S7N}

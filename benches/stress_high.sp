@@ -1,0 +1,29 @@
+* vco12 stress: peak voltage across every kit device terminal pair, VTUNE 1.0 V
+* ------------------------------------------------------------------------------
+* stress_high.sp  whole circuit at high supply from rest, high VTUNE end
+* ------------------------------------------------------------------------------
+
+* ADCW 0 has the least tank capacitance, so the highest tank resistance and
+* amplitude. The run starts from rest with EN low and goes on until the
+* swing has settled, because the largest swing can come in the first
+* nanoseconds after EN, while the tails leave triode and the varactor gates
+* recover from the step of the sources. The low VTUNE end is the
+* stress bench: the sequencer's Icarus engine runs once per process.
+.param code = 0
+.param vtune = 1.0
+.param en_low = 0
+.param en_on = 0.5n
+.param test_on = 1u
+.include $ROOT/benches/whole_circuit.spice
+
+.control
+set num_threads=1
+set filetype=binary
+
+* Internal nodes of the kit's models are no device terminals, and would
+* triple the raw file.
+save nointernals
+tran 1p 20n
+write stress.raw
+.endc
+.end
