@@ -17,18 +17,18 @@ module vco12(OUTP, OUTN, VTUNE, ADCW0, ADCW1, ADCW2, VDD, VSS);
     // end included unless cv_mid is set apart from cv_span / 2. Defaults
     // are the model bench's fit at the typical corner.
     parameter real l_h        = 0.2244e-9 from (0:inf);
-    parameter real c0_f       = 656.9e-15 from (0:inf);
-    parameter real cs_f       = 30.22e-15 from [0:inf);
-    parameter real cv_mid_f   = 25.35e-15 from [0:inf);
-    parameter real cv_span_f  = 50.71e-15 from [0:inf);
-    parameter real v_mid_v    = 0.2629;
-    parameter real v_width_v  = 0.1387    from (0:inf);
+    parameter real c0_f       = 678.4e-15 from (0:inf);
+    parameter real cs_f       = 28.00e-15 from [0:inf);
+    parameter real cv_mid_f   = 25.13e-15 from [0:inf);
+    parameter real cv_span_f  = 50.26e-15 from [0:inf);
+    parameter real v_mid_v    = 0.2615;
+    parameter real v_width_v  = 0.1405    from (0:inf);
 
     // ------------------------------------------------------------------ output
     // amp_vpp is the differential peak-to-peak swing into cload_f per side,
     // and rout_ohm is about the buffer's rppd load.
-    parameter real amp_vpp    = 0.913     from [0:inf);
-    parameter real out_cm_v   = 0.883;
+    parameter real amp_vpp    = 0.852     from [0:inf);
+    parameter real out_cm_v   = 0.885;
     parameter real rout_ohm   = 250       from (0:inf);
     parameter real cload_f    = 40e-15    from [0:inf);
 
@@ -42,10 +42,10 @@ module vco12(OUTP, OUTN, VTUNE, ADCW0, ADCW1, ADCW2, VDD, VSS);
 
     // ------------------------------------------------------------------ Leeson terms
     // Defaults are the pn bench's terms at the typical corner.
-    parameter real q_tank       = 9.91    from (0:inf);
-    parameter real p_signal_w   = 1.270e-3 from (0:inf);
-    parameter real noise_factor = 5.50    from [1:inf);
-    parameter real f_flicker_hz = 1.60e6  from [0:inf);
+    parameter real q_tank       = 10.37   from (0:inf);
+    parameter real p_signal_w   = 1.262e-3 from (0:inf);
+    parameter real noise_factor = 5.62    from [1:inf);
+    parameter real f_flicker_hz = 1.61e6  from [0:inf);
     parameter real offset_hz    = 1e6     from (0:inf);
 
     (* desc = "oscillation frequency", units = "Hz" *)

@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module analog_model #(
-    parameter realtime START_NS     = 7.3,
+    parameter realtime START_NS     = 8.1,
     parameter realtime DECISION_NS  = 0.3
 ) (
     input  logic       clk,
