@@ -26,9 +26,12 @@ within a band, and the frequency falls as VTUNE rises.
 The core is a cross-coupled sg13_lv NMOS pair in an isolated p-well, with
 its gates at VDD through the line, C1 from each gate to its own source and
 the varactors AC-coupled to the sources. A single-stage mirror from IREF
-sets 2.0 mA in each tail, and EN closes a series switch in each tail. An
-AC-coupled CML buffer with rppd loads drives the doubler. An npn13G2 peak
-detector and a StrongARM comparator check the amplitude in self-test.
+sets 2.0 mA in each tail, and EN closes a series switch in each tail.
+14.7 pF on the mirror's gate line (NBIAS) hold it when the tails leave
+triode as EN rises, so the tank starts without overshooting its settled
+swing. An AC-coupled CML buffer with rppd loads drives the doubler. An
+npn13G2 peak detector and a StrongARM comparator check the amplitude in
+self-test.
 
 2. Pins
 =======
@@ -148,7 +151,7 @@ section 14.
 4. Performance
 ==============
 
-The figures of this section come from the sign-off runs of the clean-clone CI run of commit a8a0fa3 on 2026-12-24
+The figures of this section come from the sign-off runs of the clean-clone CI run of commit eba8b64 on 2026-12-25
 (``signoff run signoff/vco12.toml`` and ``signoff run
 signoff/vco12_crossings.toml``). Both ended SIGNOFF PASS.
 The first covers the five corners of the specification: typical (tt,
@@ -173,13 +176,13 @@ the routed sequencer.
      - Source
    * - tuning_low, lowest frequency (ADCW 7)
      - at most 11.6 GHz
-     - 11.262 GHz
+     - 11.339 GHz
      - fast_hot
      - extracted, tune bench
    * - tuning_high, highest frequency (ADCW 0)
      - at least 12.4 GHz
-     - 12.760 GHz
-     - slow_cold
+     - 12.680 GHz
+     - slow_hot
      - extracted, tune bench
    * - band_order, frequency rises as ADCW falls
      - 1
@@ -188,22 +191,22 @@ the routed sequencer.
      - extracted, tune bench
    * - band_overlap, least adjacent overlap
      - at least 40 MHz
-     - 65.1 MHz
+     - 78.3 MHz
      - fast_hot
      - extracted, tune bench
    * - swing, least output swing into 40 fF
      - at least 300 mVpp
-     - 473.4 mVpp
+     - 513.9 mVpp
      - slow_hot
      - extracted, tune bench
    * - startup, EN to 90% amplitude
      - at most 10 ns
-     - 7.82 ns
+     - 8.06 ns
      - slow_hot
      - extracted, startup bench
    * - supply_current
      - at most 14 mA
-     - 6.87 mA
+     - 7.13 mA
      - typical
      - extracted, idd bench
    * - selftest_running, mask
@@ -228,32 +231,32 @@ the routed sequencer.
      - extracted, main bench
    * - function_corners, swing at ADCW 3, VTUNE 0.55 V
      - at least 300 mVpp
-     - 685.9 mVpp
+     - 651.1 mVpp
      - slow_hot
      - extracted, main bench
    * - tail_headroom, at 1.08 V and -40 C
      - at least 0 mV
-     - 99.4 mV
+     - 94.7 mV
      - slow_cold
      - extracted, tail bench
-   * - device_stress, at 1.32 V
+   * - device_stress, at 1.32 V, VTUNE 0.1 V, from before EN
      - at most 1.5 V
-     - 1.481 V
+     - 1.454 V
      - slow_cold
      - extracted, stress bench
    * - model_agreement, model against transistors at ADCW 3, VTUNE 0.55 V
      - at most 1%
-     - 0.124%
+     - 0.101%
      - slow_hot
      - model against extracted core, model bench
    * - phase_noise, at 1 MHz
      - at most -95 dBc/Hz
-     - -104.79 dBc/Hz
+     - -105.04 dBc/Hz
      - typical
      - model estimate, extracted core, pn bench
    * - phase_noise_stretch (stretch)
      - at most -100 dBc/Hz
-     - -104.79 dBc/Hz
+     - -105.04 dBc/Hz
      - typical
      - model estimate, pn bench
    * - logic_bench, failing cases
@@ -283,7 +286,7 @@ the routed sequencer.
      - routed sequencer, flow bench
    * - startup_noise (own row), noise source over .noise
      - at most 1
-     - 0.881
+     - 0.909
      - fast_cold
      - extracted, tanknoise bench
    * - selftest_dead_top (own row), mask stopped at code 7
@@ -293,7 +296,7 @@ the routed sequencer.
      - extracted, selftest bench
    * - comparator_offset (own row), 3 sigma of 20 samples
      - at most 25 mV
-     - 11.0 mV
+     - 10.9 mV
      - typical
      - extracted, comparator bench
    * - selftest_mismatch_slow_hot (own row), right decisions
@@ -301,12 +304,32 @@ the routed sequencer.
      - 1 in 20 of 20 samples
      - slow_hot
      - extracted, detect bench
+   * - device_stress_vtune_high (own row), at 1.32 V, VTUNE 1.0 V, from
+       before EN
+     - at most 1.5 V
+     - 1.465 V
+     - slow_cold
+     - extracted, stress_high bench
+
+The stress benches run from rest with EN low, through EN rising and
+for 19.5 ns after it, at ADCW 0, where the tank swings most. In every run
+but one the largest peak is the buffer's gate node against its bulk and
+the rppd bodies, 3.7 to 12.1 ns after EN. At ss MOS with bcs passives,
+1.32 V and -40 C, VTUNE 0.1 V, it is the pair's drain to source (1.450 V,
+7.6 ns after EN). At fast_hot and VTUNE 0.1 V the peak comes at the end
+of the run, while the varactor gates still recover from the enable step,
+125 mV under the limit. The case of EN falling after a run is not
+held by these benches. Two runs outside the sign-off, at fast_cold, go
+over 1.5 V there: the buffer gates reach 1.540 V for about 0.1 ns as EN
+falls, and VTUNE moved from 0.1 to 1.0 V while EN is low lifts the
+floating pair sources to 1.560 V. This stands as an open item in
+signoff/pending.
 
 The rows kept at the crossings of MOS against passives read as follows,
 from the second run (extracted core). The crossings are ss_bcs_hot_low
 (ss, bcs, 1.08 V, 125 C), ss_bcs_cold_high (ss, bcs, 1.32 V, -40 C),
 ff_wcs_hot_low (ff, wcs, 1.08 V, 125 C) and ff_wcs_cold_high (ff, wcs,
-1.32 V, -40 C). Both band edges keep 165 MHz or more beyond 11.6 and
+1.32 V, -40 C). Both band edges keep 90 MHz or more beyond 11.6 and
 12.4 GHz there. Section 14 gives the run at all eight crossings.
 
 .. list-table::
@@ -319,11 +342,11 @@ ff_wcs_hot_low (ff, wcs, 1.08 V, 125 C) and ff_wcs_cold_high (ff, wcs,
      - Crossing
    * - crossing_tuning_low, lowest frequency (ADCW 7)
      - at most 11.6 GHz
-     - 11.435 GHz
+     - 11.506 GHz
      - ss_bcs_hot_low
    * - crossing_tuning_high, highest frequency (ADCW 0)
      - at least 12.4 GHz
-     - 12.565 GHz
+     - 12.491 GHz
      - ff_wcs_cold_high
    * - crossing_band_order
      - 1
@@ -331,15 +354,19 @@ ff_wcs_hot_low (ff, wcs, 1.08 V, 125 C) and ff_wcs_cold_high (ff, wcs,
      - every crossing
    * - crossing_band_overlap, least adjacent overlap
      - at least 40 MHz
-     - 59.2 MHz
+     - 69.9 MHz
      - ff_wcs_hot_low
    * - crossing_swing, least output swing
      - at least 300 mVpp
-     - 546.4 mVpp
-     - ff_wcs_hot_low
-   * - crossing_stress, strongest tank
+     - 534.1 mVpp
+     - ss_bcs_hot_low
+   * - crossing_stress, VTUNE 0.1 V, at the two crossings at 1.32 V
      - at most 1.5 V
-     - 1.468 V
+     - 1.450 V
+     - ss_bcs_cold_high
+   * - crossing_stress_vtune_high, VTUNE 1.0 V, at the same crossings
+     - at most 1.5 V
+     - 1.451 V
      - ss_bcs_cold_high
    * - selftest_mismatch_crossing, right decisions
      - 1
@@ -348,11 +375,9 @@ ff_wcs_hot_low (ff, wcs, 1.08 V, 125 C) and ff_wcs_cold_high (ff, wcs,
 
 The detector margins without mismatch at ADCW 7 and VTUNE 0.1 V are given
 below, from single ``signoff sim ... detect --samples 0`` runs of commit
-0254b3f, whose circuit differs from that of the CI run only in the
-comparator's netlist (the same extraction with its fingers merged). The
-disabled margin does not depend on the MOS corner, so it is least at
-1.08 V and 125 C, at slow_hot and at ff_wcs_hot_low alike. Typical and the
-fast corners were not run this way.
+712f2db (extracted blocks). The disabled margin does not depend on the
+MOS corner, so it is least at 1.08 V and 125 C, at slow_hot and at
+ff_wcs_hot_low alike. Typical and the fast corners were not run this way.
 
 .. list-table::
    :header-rows: 1
@@ -362,29 +387,30 @@ fast corners were not run this way.
      - Running margin (mV)
      - Disabled margin (mV)
    * - slow_hot
-     - 71.5
+     - 109.3
      - 73.7
    * - ff_wcs_hot_low
-     - 74.3
+     - 92.9
      - 73.7
 
 Over the 20 mismatch samples of the detect bench in the CI run, the
-running margin is 159.9 mV or more at typical, 62.3 mV or more at
-slow_hot and 66.9 mV or more at ff_wcs_hot_low, and the disabled margin
-is 71.3 mV or more at typical and 63.2 mV or more at slow_hot and
+running margin is 169.0 mV or more at typical, 96.6 mV or more at
+slow_hot and 81.8 mV or more at ff_wcs_hot_low, and the disabled margin
+is 73.3 mV or more at typical and 65.8 mV or more at slow_hot and
 ff_wcs_hot_low. Every decision is right. The own rows
 selftest_mismatch_slow_hot and selftest_mismatch_crossing hold these
 decisions. The drawn detector's bases carry about 4 fF more than the
 schematic's estimate, which costs part of the running margin
-(doc/failures.rst, 7.3), while the stronger tank of the re-centred plan
-adds to it.
+(doc/failures.rst, 7.3), while the lower strip loss at ADCW 7 adds to it
+(doc/failures.rst, 8.3).
 
 The input-referred offset of the comparator over its 20 mismatch samples
-has a mean of -0.78 mV and a sigma of 3.94 mV (comparator bench, same CI
+has a mean of -0.75 mV and a sigma of 3.90 mV (comparator bench, same CI
 run, extracted comparator). The own row comparator_offset holds the mean
-plus 3 sigma, 11.0 mV, at 25 mV or less, so that with three sigma of the
-detector's own margin spread at slow_hot (16.9 mV) it fits within the
-least margin of 71.5 mV.
+plus 3 sigma, 10.9 mV, at 25 mV or less, so that with three sigma of the
+detector's own margin spread at slow_hot (12.7 mV disabled, 22.3 mV
+running) it fits within the least margins of 73.7 mV disabled and
+109.3 mV running.
 
 5. Band plan
 ============
@@ -393,7 +419,7 @@ The bands are listed below at the typical corner and at the two crossings
 of MOS against passives where the plan lies highest (ss MOS, bcs
 passives, 1.08 V, 125 C) and lowest (ff MOS, wcs passives, 1.32 V,
 -40 C). Each band spans VTUNE 1.0 V (bottom) to 0.1 V (top). The figures
-come from the tune bench of the clean-clone CI run of commit a8a0fa3 on 2026-12-24 (signoff/vco12.toml at typical and
+come from the tune bench of the clean-clone CI run of commit eba8b64 on 2026-12-25 (signoff/vco12.toml at typical and
 signoff/vco12_crossings.toml at the crossings), with the core, the
 buffer, the detector and the comparator extracted from their layouts.
 
@@ -409,70 +435,69 @@ buffer, the detector and the comparator extracted from their layouts.
      - ff, wcs, 1.32 V, -40 C bottom (GHz)
      - ff, wcs, 1.32 V, -40 C top (GHz)
    * - 0
-     - 12.486
-     - 12.901
-     - 12.895
-     - 13.248
-     - 12.099
-     - 12.565
+     - 12.425
+     - 12.825
+     - 12.830
+     - 13.170
+     - 12.042
+     - 12.491
    * - 1
-     - 12.241
-     - 12.641
-     - 12.668
-     - 13.010
-     - 11.844
-     - 12.291
+     - 12.203
+     - 12.587
+     - 12.622
+     - 12.951
+     - 11.809
+     - 12.240
    * - 2
-     - 12.004
-     - 12.388
-     - 12.445
-     - 12.775
-     - 11.598
-     - 12.026
+     - 11.987
+     - 12.357
+     - 12.419
+     - 12.737
+     - 11.585
+     - 11.998
    * - 3
-     - 11.776
-     - 12.145
-     - 12.227
-     - 12.546
-     - 11.364
-     - 11.774
+     - 11.779
+     - 12.136
+     - 12.222
+     - 12.529
+     - 11.371
+     - 11.768
    * - 4
-     - 11.557
-     - 11.912
-     - 12.016
-     - 12.324
-     - 11.140
-     - 11.534
+     - 11.580
+     - 11.925
+     - 12.031
+     - 12.329
+     - 11.166
+     - 11.549
    * - 5
-     - 11.347
-     - 11.689
-     - 11.812
-     - 12.110
-     - 10.927
-     - 11.305
+     - 11.389
+     - 11.722
+     - 11.847
+     - 12.136
+     - 10.971
+     - 11.340
    * - 6
-     - 11.146
-     - 11.475
-     - 11.615
-     - 11.904
-     - 10.724
-     - 11.088
+     - 11.206
+     - 11.527
+     - 11.670
+     - 11.950
+     - 10.785
+     - 11.140
    * - 7
-     - 10.962
-     - 11.282
-     - 11.435
-     - 11.716
-     - 10.539
-     - 10.890
+     - 11.038
+     - 11.350
+     - 11.506
+     - 11.779
+     - 10.614
+     - 10.958
 
-The least overlap of adjacent bands is 128.6 MHz at typical, 92.6 MHz at
-the high crossing and 160.7 MHz at the low one (all ADCW 5 and 6). ADCW 7
-reaches down to 11.435 GHz at the high crossing and ADCW 0 up to
-12.565 GHz at the low one, so both edges keep 165 MHz of spare. The plan
-is wider than that of the first release (11.532 and 12.452 GHz), because
-the merged extractions now take the kit's post-layout MOS model, which
-removes the model's own wiring allowance from the pair's capacitance
-(doc/failures.rst, 7.12), and the line gap of 9.57 um re-centres it.
+The least overlap of adjacent bands is 138.3 MHz at typical, 102.9 MHz at
+the high crossing and 169.3 MHz at the low one (all ADCW 5 and 6). ADCW 7
+reaches down to 11.506 GHz at the high crossing and ADCW 0 up to
+12.491 GHz at the low one, so the edges keep 94 and 91 MHz of spare. The
+line gap of 8.80 um centres the plan between the two crossings with the
+off capacitance and wiring of the 40 um strip switches (doc/failures.rst,
+8.3).
 
 6. Self-test
 ============
@@ -550,7 +575,7 @@ The inputs are constrained against CLK as below.
      - a fifth of the period for the strip drivers and the tester
 
 The clock carries 0.1 ns of uncertainty. The table gives the worst slack
-of each check from the flow bench in the clean-clone CI run of commit a8a0fa3 on 2026-12-24
+of each check from the flow bench in the clean-clone CI run of commit eba8b64 on 2026-12-25
 (routed layout of the sequencer).
 
 .. list-table::
@@ -587,7 +612,7 @@ model/vco12.va is a Verilog-A model of the macro, compiled by OpenVAF in
    f = \frac{1}{2 \pi \sqrt{L \, (C_0 + n \, C_s + C_v)}}, \qquad
    C_v = C_{v,mid} + \frac{C_{v,span}}{2} \tanh\frac{V_{TUNE} - V_{mid}}{V_{width}}
 
-L is the 0.2286 nH of one half of the line (spice/tank_line.spice), n is
+L is the 0.2244 nH of one half of the line (spice/tank_line.spice), n is
 the number of strip groups on, decoded from the ADCW pins, and the
 capacitances are per side. The fit holds C_v,mid at half the span, so C_0
 includes the lower end of the varactor. The oscillator is a pair of
@@ -604,7 +629,7 @@ varactor gates. The points lie on ADCW 1, 2, 4 and 5, with four VTUNE
 levels on each of ADCW 2 and ADCW 4, and none lies at ADCW 3 or at VTUNE
 0.55 V. A transient of the model is
 then compared with the transistors at that point. The table gives the fit
-and the agreement at each corner from the sign-off run of the clean-clone CI run of commit a8a0fa3 on 2026-12-24
+and the agreement at each corner from the sign-off run of the clean-clone CI run of commit eba8b64 on 2026-12-25
 (``signoff run signoff/vco12.toml``), model against the extracted blocks.
 
 .. list-table::
@@ -623,60 +648,60 @@ and the agreement at each corner from the sign-off run of the clean-clone CI run
      - Swing (mVpp)
      - rms (MHz)
    * - typical
-     - 0.096
-     - 11.786
-     - 11.798
-     - 656.9
-     - 30.21
-     - 50.71
-     - 0.263
-     - 0.139
-     - 913
-     - 5.09
-   * - slow_cold
      - 0.084
-     - 11.602
-     - 11.612
-     - 672.8
-     - 33.75
-     - 51.50
+     - 11.790
+     - 11.800
+     - 678.4
+     - 28.00
+     - 50.26
+     - 0.262
+     - 0.141
+     - 852
+     - 4.71
+   * - slow_cold
+     - 0.064
+     - 11.600
+     - 11.607
+     - 696.2
+     - 31.53
+     - 50.50
      - 0.358
      - 0.132
-     - 869
-     - 6.06
+     - 817
+     - 5.71
    * - slow_hot
-     - 0.124
-     - 11.606
-     - 11.620
-     - 664.1
-     - 34.44
-     - 56.50
-     - 0.241
-     - 0.171
-     - 681
-     - 5.88
+     - 0.101
+     - 11.596
+     - 11.607
+     - 688.1
+     - 32.11
+     - 56.44
+     - 0.238
+     - 0.175
+     - 643
+     - 5.12
    * - fast_cold
-     - 0.067
-     - 11.954
-     - 11.962
-     - 651.6
-     - 26.32
-     - 44.90
-     - 0.254
-     - 0.116
-     - 994
-     - 4.69
+     - 0.060
+     - 11.969
+     - 11.976
+     - 671.1
+     - 24.17
+     - 44.45
+     - 0.253
+     - 0.118
+     - 924
+     - 4.40
    * - fast_hot
-     - 0.068
-     - 12.044
-     - 12.052
-     - 617.0
-     - 27.18
-     - 65.86
+     - 0.062
+     - 12.050
+     - 12.057
+     - 637.8
+     - 24.91
+     - 65.45
      - 0.100 (held)
-     - 0.201
-     - 759
-     - 4.61
+     - 0.200
+     - 701
+     - 4.63
 
 The plot shows the model at typical against the transistor points of the
 tune bench (band edges) and the model bench (grid and comparison point),
@@ -689,7 +714,7 @@ At fast_hot the step of the C-V law lies at or below the lowest grid level
 of 0.1 V, so the fit holds its centre at that level. The rms column is the
 fit's residual over the ten grid points. The model's amplitude is one
 value for all codes, the mean of the grid points, while the transistors
-swing 872 to 957 mVpp across the grid points at typical.
+swing 818 to 889 mVpp across the grid points at typical.
 
 8. Phase-noise estimate
 =======================
@@ -719,7 +744,7 @@ The bench hands the terms to the Verilog-A model, whose pn_dbc gives the
 first term, and checks it against its own form within 0.01 dB. The
 thermal noise of an rppd resistor in .noise is checked against 4kTR on
 every run. The table gives the terms at typical from the sign-off run of
-the clean-clone CI run of commit a8a0fa3 on 2026-12-24 (``signoff run signoff/vco12.toml``), a model estimate on the
+the clean-clone CI run of commit eba8b64 on 2026-12-25 (``signoff run signoff/vco12.toml``), a model estimate on the
 extracted blocks.
 
 .. list-table::
@@ -729,21 +754,21 @@ extracted blocks.
    * - Term
      - Value
    * - Frequency f0 (transistors), model frequency
-     - 11.798 GHz, 11.788 GHz
+     - 11.800 GHz, 11.792 GHz
    * - Tank Q, parallel resistance (differential)
-     - 9.91, 342.4 ohm
+     - 10.37, 352.0 ohm
    * - Differential tank amplitude (peak), carrier power Ps
-     - 0.933 V, 1.27 mW (1.0 dBm)
+     - 0.943 V, 1.26 mW (1.0 dBm)
    * - Noise factor F
-     - 5.50 (7.4 dB)
+     - 5.62 (7.5 dB)
    * - Flicker corner fc
-     - 1.60 MHz
+     - 1.61 MHz
    * - Tuning gain KVCO
-     - -120 MHz/V
+     - -116 MHz/V
    * - Tank term and FM term at 1 MHz
-     - -104.82 dBc/Hz, -126.67 dBc/Hz
+     - -105.07 dBc/Hz, -126.96 dBc/Hz
    * - L(100 kHz), L(1 MHz), L(10 MHz)
-     - -76.66, -104.79, -128.28 dBc/Hz
+     - -76.91, -105.04, -128.55 dBc/Hz
 
 The estimate meets the limit of -95 dBc/Hz at 1 MHz and the stretch row
 of -100 dBc/Hz. The tail mirror outputs MT1 and MT2 give nearly all of
@@ -751,7 +776,7 @@ the 1/f noise referred to the tank, and the flicker term raises L(1 MHz)
 by about 4 dB. .noise works about the DC operating point, so noise that
 only the running oscillation folds to the carrier (tail noise near twice
 the carrier, for example) is not in the estimate. The resonance of the
-tank with the tails off lies at 11.98 GHz against 11.80 GHz running, and
+tank with the tails off lies at 11.99 GHz against 11.80 GHz running, and
 the Q leaves out the running pair's output conductance, so it is slightly
 high.
 
@@ -774,12 +799,13 @@ size is noted beside the device in the schematic.
      - pair 96 um / 0.13 um (2 x 24 fingers) in a 60.98 um x 7.96 um
        isolbox; varactors 184 um / 0.5 um (4 x 23 fingers); mirror unit
        8 um / 0.5 um, 20 units a tail; enable switches 80 um / 0.13 um;
-       strip switches 28 um / 0.13 um
+       strip switches 40 um / 0.13 um
    * - core_passives
-     - C1 0.255 pF and varactor coupling 2.9 pF (cap_cmim); VTUNE feeds
-       1.6 kohm, well feeds 10 kohm and strip returns 36 kohm (rppd)
+     - C1 0.255 pF, varactor coupling 2.9 pF and NBIAS decoupling
+       14.7 pF (cap_cmim); VTUNE feeds 1.6 kohm, well feeds 10 kohm and
+       strip returns 36 kohm (rppd)
    * - cml_buffer
-     - coupling 22 fF, pair 12 um / 0.13 um in 2 um fingers, rppd
+     - coupling 18 fF, pair 12 um / 0.13 um in 2 um fingers, rppd
        loads 243 ohm, 30 mirror units, enable switch 80 um / 0.13 um
    * - peak_detector
      - coupling 59 fF (k of 0.89), npn13G2 followers, equal-unit rppd
@@ -799,7 +825,7 @@ referred to the terminals by the linear voltage along the shorted line.
 ===============
 
 The core is drawn in Magic from the kit's device generators by
-``make layout`` (layout/vco_core.tcl). It measures 107.7 um by 40.7 um and
+``make layout`` (layout/vco_core.tcl). It measures 110.8 um by 40.7 um and
 has the pair along its top edge, where TP and TN leave for the line, and
 the strip switch column on its right with the strip ports on its top
 edge. Every device size is set in one table at the top of the script, so
@@ -837,7 +863,7 @@ its own p-tap ring, and the rings of neighbours overlap.
      - four columns of two 23-finger devices, MV1 in the outer columns and
        MV2 in the inner ones (ABBA in both rows)
    * - strip switches
-     - MS1 to MS7 in one column, 14 fingers each
+     - MS1 to MS7 in one column, 20 fingers each
 
 Dummies have gate, source and drain on VSS. The pair dummies sit in the
 isolated p-well, whose bulk is PW, and LVS drops them as shorted devices.
@@ -930,10 +956,12 @@ Most of "other" on SP and SN is the enable switch itself, 24.8 fF to its
 own source (TLP, TLN), which the closed switch shunts, and 5.6 fF to EN.
 The tail drains carry 62 fF to VSS and 26 fF to NBIAS each, and 5.3 fF to
 each other. The 266 extracted capacitors of the whole core sum to
-895 fF, the figure that the sign-off tool reports as vco_core.wiring_fF.
-Of these, 554 fF lie between a net and VSS and 341 fF between two other
-nets. The estimates of the routes outside the core (4 fF on each tank
-node, 3 fF on IREF, 1 fF on each strip tap) are placed at the level
+935 fF, the figure that the sign-off tool reports as vco_core.wiring_fF
+in the clean-clone CI run of commit eba8b64 on 2026-12-25. The strip
+switch column carries about 3 fF more on each strip node than the
+column of 28 um switches did. The estimates of the routes outside the
+core (4 fF on each tank node, 3 fF on IREF, 1 fF on each strip tap) are
+placed at the level
 above, in the analog part of the macro.
 
 10.4 Layout checks
@@ -969,7 +997,7 @@ The core has its own configuration (signoff/vco_core.toml) with one row,
 the tail headroom at 1.08 V and -40 C on the extracted core. The core
 bench runs it with the tank line, core_passives, the buffer and the
 detector around the core, at ADCW 7 and VTUNE 0.1 V. The table gives the
-figures of ``signoff run signoff/vco_core.toml`` in the clean-clone CI run of commit a8a0fa3 on 2026-12-24, from the
+figures of ``signoff run signoff/vco_core.toml`` in the clean-clone CI run of commit eba8b64 on 2026-12-25, from the
 extracted layout. The buffer and the detector around the core are
 schematics in this bench.
 
@@ -981,18 +1009,19 @@ schematics in this bench.
      - Headroom (mV)
      - Limit (mV)
    * - typical
-     - 137.4
+     - 133.1
      - at least 0
    * - slow_cold, slow_hot
-     - 99.4
+     - 94.5
      - at least 0
    * - fast_cold, fast_hot
-     - 182.3
+     - 178.4
      - at least 0
 
 The headroom was 110.1 mV at slow_cold in the first release. It fell with
 the change of the merged extraction to the kit's post-layout MOS model
-(section 11.1) and the re-centred line, whose shares were not separated.
+(section 11.1) and with the re-centred lines, whose shares were not
+separated.
 
 10.6 Effect on the bands
 ------------------------
@@ -1048,7 +1077,7 @@ NBIAS, 2 fF on EN, 5 fF each on DET, REF, CLK and TEST, 3 fF on VTH and
 
 The table gives the size, the matching and the wiring capacitance of each
 block, the last as the sign-off tool reports it (NAME.wiring_fF) from its
-extraction in the clean-clone CI run of commit a8a0fa3 on 2026-12-24.
+extraction in the clean-clone CI run of commit eba8b64 on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -1064,7 +1093,7 @@ extraction in the clean-clone CI run of commit a8a0fa3 on 2026-12-24.
        alternating on one diffusion with a dummy finger at each end; R5
        and R6 side by side; C1 and C2 mirrored; OUTP and OUTN leaving on
        one axis; tail as 30 copies of the core's diode unit
-     - 268.1
+     - 267.8
    * - peak_detector
      - 53.63 x 102.64
      - Q1, Q3 and Q2 in one row of the kit's npn13G2 cells with the
@@ -1099,7 +1128,7 @@ The pair's gates are strapped on Metal3, M1's above the row and M2's
 below it, and the sources join on a Metal2 strap along the middle of the
 row. Each drain leaves at the end of its finger away from its own gate,
 so it crosses only the strap of the other device, which is in phase with
-it. OUTN and OUTP each carry about 4.7 fF and GP and GN 4.2 fF of
+it. OUTN and OUTP each carry about 4.7 fF and GP and GN 4.1 fF of
 wiring. Magic gives one device a finger, so the layout script also writes
 a netlist whose parallel fingers are merged into devices of the
 schematic's form (scripts/fingers.tcl, as for the core), which the sign-off
@@ -1108,7 +1137,7 @@ a corner on it instead of 7 s. The kit's MOS model depends on the finger
 count, and the tool's own extraction of one device a finger gives each
 finger the outer fringe of a whole device, so it reads less: at typical,
 598.4 mVpp against 673.8 mVpp on the merged netlist, in runs of the buffer
-bench outside the sign-off.
+bench outside the sign-off with the 22 fF coupling of commit a8a0fa3.
 
 The merged netlists of the core, the buffer and the comparator set the
 kit's parameter pre_layout to 0, as the tool's own extraction does, so that the model does
@@ -1147,7 +1176,7 @@ cross-coupling, and LVS refuses it.
 Each block has its own configuration of kind analog
 (signoff/cml_buffer.toml, signoff/peak_detector.toml and
 signoff/strongarm.toml) with one row on the block alone. The table gives
-the least figure of each over the five corners in the clean-clone CI run of commit a8a0fa3 on 2026-12-24, from the
+the least figure of each over the five corners in the clean-clone CI run of commit eba8b64 on 2026-12-25, from the
 extracted layout.
 
 .. list-table::
@@ -1160,7 +1189,7 @@ extracted layout.
      - Corner
    * - buffer_swing, drawn buffer alone
      - at least 300 mVpp
-     - 536.7 mVpp
+     - 494.9 mVpp
      - slow_hot
    * - detector_margin, drawn detector alone
      - at least 25 mV
@@ -1235,8 +1264,10 @@ sign-off tool runs. The table lists what each one holds.
      - strongarm alone (configuration strongarm) at 100 MHz, 25 mV of
        either sign at 0.1 and 0.45 V of common mode, into a kit buffer
      - correct
-   * - stress
-     - whole circuit at 1.32 V, every terminal pair of every kit device
+   * - stress, stress_high
+     - whole circuit at 1.32 V and ADCW 0 from rest, EN rising at 0.5 ns,
+       20 ns; VTUNE 0.1 V and 1.0 V; every terminal pair of every kit
+       device
      - v_max
    * - model
      - RF part at ten grid points and at ADCW 3, VTUNE 0.55 V, then the
@@ -1285,6 +1316,16 @@ periods from 11.5 ns, when the pull of the running tank on the gates has
 decayed to about 10 mV. At typical this reads within 0.1 MHz of a
 run that reads from 35.5 ns.
 
+The stress benches start from rest with EN low and read every time point
+up to 19.5 ns after EN rises, so the recovery of the tails and of the
+varactor gates from the enable step is read as well as the settled swing.
+Each VTUNE end is its own deck for the same reason as above. They save
+every node but the kit models' internal ones, and the measurement bounds
+each terminal pair by the extremes of its two nodes before it scans the
+pairs that can reach the worst one point by point, which gives the answer
+of a full scan. The run after EN falls is not simulated by any bench
+(section 4).
+
 The detect bench steps by 2 ps. Each decision is taken on a CLK edge
 through 50 ohm, 5 ns after the start, and CMP is read 3 ns after the edge
 and again once CLK has fallen and the latch alone holds it. The latch
@@ -1310,7 +1351,7 @@ lie within 1.5 mV of a run at reltol 1e-4.
 The logic bench runs the sequencer in Icarus at 100 MHz. Its model of the
 analog side marks each band as running or stopped, and the comparator
 decides on the rising CLK edge. It reads high only once a running band has
-held for 7.3 ns, the slowest start, and CMP follows the edge by 0.3 ns.
+held for 8.1 ns, the slowest start, and CMP follows the edge by 0.3 ns.
 THERM and SO are checked bit by bit at 1 ns and 9 ns into every cycle of
 each pass. A failing case stays in the bench and is listed by name, and
 the number of failing cases is the figure logic.failures. The cases are
@@ -1350,7 +1391,7 @@ ADCW. The count of unknown bits is logic.reset_unknowns.
 Each planted fault is a patch that the sign-off tool applies to a copy of
 the project, rebuilds and runs against one row, and its first lines say
 that it is a deliberate test bug. The table lists them with the result of
-the clean-clone CI run of commit a8a0fa3 on 2026-12-24.
+the clean-clone CI run of commit eba8b64 on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -1370,7 +1411,7 @@ the clean-clone CI run of commit a8a0fa3 on 2026-12-24.
        are meant, in the schematic and the layout alike, so the
        oscillation dies away
      - phase_noise (model estimate)
-     - caught, -76.72 dBc/Hz
+     - caught, -78.90 dBc/Hz
    * - sequencer_step
      - the band code taken from cycle[2:0] instead of cycle[3:1], so the
        sequencer steps every cycle
@@ -1405,14 +1446,13 @@ tail, stress and self-test rows. The sign-off tool judges every row, and
 its own table and values are the record (doc/crossings.md and
 doc/crossings.csv, each headed by its commit and date).
 
-The run at commit a8a0fa3 (whose working tree differed from it only in
-the documents, hence the stamp a8a0fa3-dirty) ended SIGNOFF PASS, with
-all 11 rows met at the eight crossings. In that run the core, the buffer,
-the detector and the comparator are simulated from their extractions and
-core_passives is a schematic. The tool's status column reads "met on the
-schematic" in a configuration of kind models, but the cell files of its
-simulations name the four drawn blocks as extracted. The table gives the
-worst figure of each row.
+The run at commit 712f2db ended SIGNOFF PASS, with all 13 rows met at
+the eight crossings, in 9 min 45 s on eight cores (63.6 CPU-minutes). In
+that run the core, the buffer, the detector and the comparator are
+simulated from their extractions and core_passives is a schematic. The
+tool's status column reads "met on the schematic" in a configuration of
+kind models, but the cell files of its simulations name the four drawn
+blocks as extracted. The table gives the worst figure of each row.
 
 .. list-table::
    :header-rows: 1
@@ -1424,34 +1464,33 @@ worst figure of each row.
      - Crossing
    * - lowest frequency (ADCW 7, VTUNE 1.0 V)
      - at most 11.6 GHz
-     - 11.435 GHz
+     - 11.506 GHz
      - ss_bcs_hot_low
    * - highest frequency (ADCW 0, VTUNE 0.1 V)
      - at least 12.4 GHz
-     - 12.565 GHz
+     - 12.491 GHz
      - ff_wcs_cold_high
    * - least adjacent overlap
      - at least 40 MHz
-     - 56.4 MHz
+     - 68.5 MHz
      - ff_bcs_hot_low
    * - least swing
      - at least 300 mVpp
-     - 546.4 mVpp
-     - ff_wcs_hot_low
+     - 534.1 mVpp
+     - ss_bcs_hot_low
    * - start-up, EN to 90% amplitude
      - at most 10 ns
-     - 7.75 ns
+     - 7.17 ns
      - ff_wcs_hot_low
    * - tail headroom at 1.08 V and -40 C
      - at least 0 mV
-     - 101.9 mV
+     - 98.1 mV
      - ss_bcs_cold_low
-   * - device stress at 1.32 V
+   * - device stress at 1.32 V, VTUNE 0.1 V and 1.0 V
      - at most 1.5 V
-     - 1.481 V
+     - 1.454 V, 1.465 V
      - ss_wcs_cold_high
    * - self-test decisions, with and without mismatch
      - 1
      - 1
      - every crossing
-

@@ -469,3 +469,24 @@ with its fix and the run that covers it.
      - the clean-clone CI run of commit a8a0fa3: tuning_low 11.262 GHz (fast_hot), tuning_high
        12.760 GHz (slow_cold), and 11.435 and 12.565 GHz at the binding
        crossings, 165 MHz inside each edge.
+
+7. Findings on the running macro
+================================
+
+The table gives a case found on the macro after the drawn blocks landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - 47
+     - Tail surge at EN lifts the tank to 1.601 V (ss/bcs, 1.32 V,
+       -40 C); the bench read 10 to 14 ns.
+     - major
+     - 14.7 pF on NBIAS; 40 um strip switches; 18 fF buffer coupling
+     - From rest, both VTUNE ends: 1.465 V

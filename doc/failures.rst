@@ -586,3 +586,87 @@ the note says otherwise. No row of the specification is missed by them.
   simulated from its merged netlist, as the core and the buffer are, and
   the comparator bench ramps over +-20 mV instead of +-30 mV in 80 clock
   cycles, which still spans more than five sigma of its offset.
+
+8. Device stress after enable
+=============================
+
+The runs of this section are copies of the sign-off tool's stress,
+startup and tune decks at the corners named, run outside the sign-off
+with the extracted blocks, unless a note names a sign-off run.
+
+8.1 Stress read after the enable transient
+  The stress bench saved the run from 10 to 14 ns, 9.5 ns after EN, at
+  VTUNE 0.1 V alone. Read from before EN at both VTUNE ends, the macro
+  reached 1.531 V at fast_cold (VTUNE 1.0 V, buffer gate and detector
+  base) and 1.601 V at ss MOS with bcs passives, 1.32 V and -40 C (VTUNE
+  0.1 V, pair drain to source), 1.5 to 3 ns after EN. The stress benches
+  now run from rest, EN rising at 0.5 ns, for 20 ns, one at each VTUNE
+  end.
+
+8.2 Tail surge at enable
+  While EN is low the tail mirrors sit in deep triode with their drains
+  at VSS. When EN closes the series switches they leave triode, and their
+  channel charge and drain overlap lift NBIAS: 0.443 to 0.505 V in the
+  first nanosecond at fast_cold, 0.511 to 0.569 V at slow_hot, decaying
+  over about 4 ns (about 0.27 pC on 4.3 pF of tail gates). The tails then
+  run up to half again their current, and at fast_cold, VTUNE 1.0 V, TP
+  peaked at 2.065 V against 1.888 V settled. Fixed with 14.7 pF from
+  NBIAS to VSS in core_passives (two 70 um cap_cmim), which leaves a lift
+  of about 10 mV.
+
+8.3 Start-up carried by the tail surge
+  With NBIAS held, start-up at slow_hot (startup deck) took 11.0 ns with
+  10 pF, 12.0 ns with 17 pF and 12.5 ns with 25 pF, against 7.82 ns
+  before. At ADCW 7 the loop gain is small (note 5.2), and the surge had
+  been carrying the start: with 17 pF and 15% more IREF it took 7.92 ns.
+  Fixed with strip switches of 40 um instead of 28 um (17.5 instead of
+  25 ohm on), which cut the strip loss at ADCW 7: 7.96 ns at slow_hot and
+  7.05 ns at ff MOS with wcs passives, 1.08 V and 125 C, with 17 pF.
+  Switches of 36 um gave 8.76 ns at slow_hot. The switches' off
+  capacitance lowered the top band edge at ff MOS with wcs passives,
+  1.32 V and -40 C from 12.565 to 12.458 GHz (tune deck, old switches
+  scaled in the netlist). A line gap of 9.14 um instead of 9.57 um was to
+  re-centre the bands, but the drawn switches carry about 3 fF more wiring
+  on each strip node, and the clean-clone CI run of that design read the
+  edge at 12.437 GHz. The gap is now 8.80 um: 12.491 GHz there and
+  11.506 GHz at the bottom edge at ss MOS with bcs passives, 1.08 V and
+  125 C (tune bench, signoff sim).
+
+8.4 Buffer gate peak
+  Without the surge the largest peak was the buffer gate against its bulk
+  and the rppd bodies, 1.500 V at ss MOS with wcs passives, 1.32 V, -40 C
+  and VTUNE 1.0 V (20 pF on NBIAS), since the divider holds the gates at
+  0.89 VDD. A divider at 0.84 VDD brought it to 1.437 V, but it cut the
+  buffer's current at slow_cold from about 2.03 to 1.79 mA (buffer bench,
+  supply current less the reference and the divider), more than a tenth
+  off the buffer-current figure of note 5.4, so it was left out. Fixed
+  with coupling capacitors of 18 fF instead of 22 fF (3.4 um square),
+  which pass about 8% less of the tank swing: 1.465 V at that corner
+  (stress_high bench, signoff sim) and 494.9 mVpp on the buffer bench at
+  slow_hot (536.7 mVpp before).
+
+8.5 Logic inputs without load
+  Read from time zero, the largest peak was the output of the RST_N input
+  cell, 0.16 V below VSS at its first edge (1.484 V across its PMOS at ss
+  MOS, 1.32 V, -40 C), because the d_cosim bridges into the sequencer load
+  nothing. The macro now carries estimates of the sequencer's gate inputs
+  and routes on its input nets (5 to 25 fF), and the largest peak is
+  again in the analog part.
+
+8.6 One Icarus engine a process
+  The first stress deck ran both VTUNE ends with ``reset`` in one ngspice
+  run. The sequencer's Icarus engine cannot start twice in one process
+  ('This VVP simulation has already run and can not be reused'), and two
+  d_cosim instances in one circuit end in a segmentation fault, so the
+  ends are two decks, stress.sp and stress_high.sp.
+
+8.7 Stress with EN low after a run (open)
+  Two transients of the whole circuit at fast_cold, ADCW 0 (copies of the
+  stress deck with EN falling at 20.5 ns, run outside the sign-off) go
+  over 1.5 V once the core has run. As EN falls, the buffer's common
+  source jumps from 0.35 to 0.9 V and its gate-source capacitance lifts
+  GN to 1.540 V for about 0.1 ns. With EN low the pair's sources float,
+  held only by the coupling capacitors to the varactor gates, so VTUNE
+  moved from 0.1 to 1.0 V lifts SP and SN to 1.560 V, across the enable
+  switch to its bulk. No bench runs EN falling yet, and the item stands in
+  signoff/pending.

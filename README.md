@@ -44,7 +44,7 @@ through the kit's stock OpenROAD flow.
 The table gives the worst figure of each row of the specification, and of
 the project's own rows, over the corners that the row covers. The figures
 come from the `signoff run signoff/vco12.toml` of a clean-clone `.ci/run`
-of commit a8a0fa3 on 2026-12-24, which ended SIGNOFF PASS. It simulated
+of commit eba8b64 on 2026-12-25, which ended SIGNOFF PASS. It simulated
 the core, the output buffer, the peak detector and the comparator as
 extracted from their layouts (Magic, flattened, the core with its isolbox
 added back) and core_passives as a schematic, at typical, slow_cold,
@@ -55,35 +55,44 @@ the routed sequencer.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| tuning_low, lowest frequency (ADCW 7) | at most 11.6 GHz | 11.262 GHz | fast_hot | extracted |
-| tuning_high, highest frequency (ADCW 0) | at least 12.4 GHz | 12.760 GHz | slow_cold | extracted |
+| tuning_low, lowest frequency (ADCW 7) | at most 11.6 GHz | 11.339 GHz | fast_hot | extracted |
+| tuning_high, highest frequency (ADCW 0) | at least 12.4 GHz | 12.680 GHz | slow_hot | extracted |
 | band_order, frequency rises as ADCW falls | 1 | 1 | every corner | extracted |
-| band_overlap, least adjacent overlap | at least 40 MHz | 65.1 MHz | fast_hot | extracted |
-| swing, least output swing into 40 fF | at least 300 mVpp | 473.4 mVpp | slow_hot | extracted |
-| startup, EN to 90% amplitude | at most 10 ns | 7.82 ns | slow_hot | extracted |
-| supply_current | at most 14 mA | 6.87 mA | typical | extracted |
+| band_overlap, least adjacent overlap | at least 40 MHz | 78.3 MHz | fast_hot | extracted |
+| swing, least output swing into 40 fF | at least 300 mVpp | 513.9 mVpp | slow_hot | extracted |
+| startup, EN to 90% amplitude | at most 10 ns | 8.06 ns | slow_hot | extracted |
+| supply_current | at most 14 mA | 7.13 mA | typical | extracted |
 | selftest_running, mask | 255 | 255 | every corner | extracted |
 | selftest_disabled, mask | 0 | 0 | every corner | extracted |
 | selftest_mismatch, right decisions | 1 | 1 in 20 of 20 samples | typical | extracted |
 | function_typical, frequency at ADCW 3, VTUNE 0.55 V | 11.6 to 12.4 GHz | 11.799 GHz | typical | extracted |
-| function_corners, swing at ADCW 3, VTUNE 0.55 V | at least 300 mVpp | 685.9 mVpp | slow_hot | extracted |
-| tail_headroom, at 1.08 V and -40 C | at least 0 mV | 99.4 mV | slow_cold | extracted |
-| device_stress, at 1.32 V | at most 1.5 V | 1.481 V | slow_cold | extracted |
-| model_agreement, at ADCW 3, VTUNE 0.55 V | at most 1% | 0.124% | slow_hot | model against extracted |
-| phase_noise, at 1 MHz | at most -95 dBc/Hz | -104.79 dBc/Hz | typical | model estimate |
-| phase_noise_stretch (stretch) | at most -100 dBc/Hz | -104.79 dBc/Hz | typical | model estimate |
+| function_corners, swing at ADCW 3, VTUNE 0.55 V | at least 300 mVpp | 651.1 mVpp | slow_hot | extracted |
+| tail_headroom, at 1.08 V and -40 C | at least 0 mV | 94.7 mV | slow_cold | extracted |
+| device_stress, at 1.32 V, VTUNE 0.1 V, from before EN | at most 1.5 V | 1.454 V | slow_cold | extracted |
+| model_agreement, at ADCW 3, VTUNE 0.55 V | at most 1% | 0.101% | slow_hot | model against extracted |
+| phase_noise, at 1 MHz | at most -95 dBc/Hz | -105.04 dBc/Hz | typical | model estimate |
+| phase_noise_stretch (stretch) | at most -100 dBc/Hz | -105.04 dBc/Hz | typical | model estimate |
 | logic_bench, failing cases | 0 | 0 | | RTL |
 | logic_reset, unknown output bits | 0 | 0 | | RTL |
 | flow_routing, route violations | 0 | 0 | | routed sequencer |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 4.632 ns, 0.374 ns | slow | routed sequencer |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 5.364 ns, 0.098 ns | fast | routed sequencer |
-| startup_noise (own row), noise source over .noise | at most 1 | 0.881 | fast_cold | extracted |
+| startup_noise (own row), noise source over .noise | at most 1 | 0.909 | fast_cold | extracted |
 | selftest_dead_top (own row), mask stopped at code 7 | 127 | 127 | every corner | extracted |
-| comparator_offset (own row), 3 sigma of 20 samples | at most 25 mV | 11.0 mV | typical | extracted |
+| comparator_offset (own row), 3 sigma of 20 samples | at most 25 mV | 10.9 mV | typical | extracted |
 | selftest_mismatch_slow_hot (own row), right decisions | 1 | 1 in 20 of 20 samples | slow_hot | extracted |
+| device_stress_vtune_high (own row), at 1.32 V, VTUNE 1.0 V, from before EN | at most 1.5 V | 1.465 V | slow_cold | extracted |
 
 The planted faults tail_fingers and sequencer_step were caught in the
-same run (phase_noise -76.72 dBc/Hz, logic_bench 14 failing cases).
+same run (phase_noise -78.90 dBc/Hz, logic_bench 14 failing cases).
+
+The two stress benches run the whole circuit from rest through EN rising
+and 19.5 ns beyond, at ADCW 0. The largest peak is the buffer's gate
+node against its bulk at every corner, 5.4 to 12.1 ns after EN, except at
+fast_hot and VTUNE 0.1 V, where it comes at the end of the run, 125 mV
+under the limit. EN falling after a run is not held by a bench, and it
+goes over 1.5 V at fast_cold in runs outside the sign-off
+(signoff/pending).
 
 The drawn blocks each have a configuration of their own, whose rows hold
 the block alone on its extraction. In the same CI run each ended SIGNOFF
@@ -92,34 +101,36 @@ PASS, and the buffer and the comparator each caught their planted fault
 
 | Configuration | Row | Limit | Worst | Corner |
 |---|---|---|---|---|
-| signoff/cml_buffer.toml | buffer_swing | at least 300 mVpp | 536.7 mVpp | slow_hot |
+| signoff/cml_buffer.toml | buffer_swing | at least 300 mVpp | 494.9 mVpp | slow_hot |
 | signoff/peak_detector.toml | detector_margin | at least 25 mV | 73.7 mV | slow_hot |
 | signoff/strongarm.toml | comparator_decision | 1 | 1 | every corner |
-| signoff/vco_core.toml | tail_headroom (core bench) | at least 0 mV | 99.4 mV | slow_cold |
+| signoff/vco_core.toml | tail_headroom (core bench) | at least 0 mV | 94.5 mV | slow_cold |
 
 The buffer_load fault (a buffer load ten times too long) reads 0 mVpp at
 every corner of the buffer's bench, strongarm_via (a missing via2 of the
 latch's cross-coupling) fails LVS, and core_nbulay fails DRC. The
-macro's least swing keeps 58% of margin over its 300 mVpp limit.
+macro's least swing keeps 71% of margin over its 300 mVpp limit.
 
 At the crossings of signoff/vco12_crossings.toml (same run, extracted
-blocks) the lowest band reads 11.435 GHz at ss/bcs, 1.08 V, 125 C, and
-the highest 12.565 GHz at ff/wcs, 1.32 V, -40 C, so both edges keep
-165 MHz. The least overlap is 59.2 MHz at ff/wcs, 1.08 V, 125 C, the
-device stress reads 1.468 V at ss/bcs, 1.32 V, -40 C, and the self-test
-decided right in 20 of 20 mismatch samples at ff/wcs, 1.08 V, 125 C, with
-running margins of 66.9 mV or more and disabled margins of 63.2 mV or
-more.
+blocks) the lowest band reads 11.506 GHz at ss/bcs, 1.08 V, 125 C, and
+the highest 12.491 GHz at ff/wcs, 1.32 V, -40 C, so the edges keep 94 and
+91 MHz. The least overlap is 69.9 MHz at ff/wcs, 1.08 V, 125 C, the
+device stress reads 1.450 V at VTUNE 0.1 V and 1.451 V at VTUNE 1.0 V,
+both at ss/bcs, 1.32 V, -40 C, and the self-test decided right in 20 of
+20 mismatch samples at ff/wcs, 1.08 V, 125 C, with running margins of
+81.8 mV or more and disabled margins of 65.8 mV or more.
 
-`make crossings` at commit a8a0fa3, which adds the other four crossings
-and the start-up and tail benches, ended SIGNOFF PASS with 11 of 11 rows
-met (extracted blocks). Its least overlap is 56.4 MHz at ff/bcs, 1.08 V,
-125 C, its slowest start 7.75 ns at ff/wcs, 1.08 V, 125 C, and its
-highest stress 1.481 V at ss/wcs, 1.32 V, -40 C.
+`make crossings` at commit 712f2db, which adds the other four crossings
+and the start-up and tail benches, ended SIGNOFF PASS with 13 of 13 rows
+met (extracted blocks) in 9 min 45 s on eight cores. Its least overlap is
+68.5 MHz at ff/bcs, 1.08 V, 125 C, its slowest start 7.17 ns at ff/wcs,
+1.08 V, 125 C, and its highest stress 1.465 V at ss/wcs, 1.32 V, -40 C
+(VTUNE 1.0 V).
 
-Open items are listed in [signoff/pending](signoff/pending). Only the
-two rows of the drawn core that the sign-off tool cannot judge stand
-there, so `signoff/vco_core.toml` ends SIGNOFF OPEN. The datasheet is
+Open items are listed in [signoff/pending](signoff/pending): the two
+rows of the drawn core that the sign-off tool cannot judge, so that
+`signoff/vco_core.toml` ends SIGNOFF OPEN, and the stress with EN low
+after a run, which no bench holds yet. The datasheet is
 [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Tools
@@ -164,40 +175,45 @@ plots under doc/, each stamped with its generator and commit.
 
 CI runs `.ci/run`, which installs its packages and calls `make test`.
 
-The last clean-clone run of `.ci/run` on record (commit a8a0fa3, empty
-HOME, 8 cores) took 22 min 33 s wall and 148.3 CPU-minutes of user time
-(1.9 of system time), against the aims of 30 minutes and 150
-CPU-minutes. Its simulations and command benches ran for 150.7 minutes in
-all, read from the start and end of each run's log, which counts the
-waits of runs that shared the cores. The run before it, of the same
-circuit with the comparator simulated one device a finger and a wider
-offset ramp, took 157.7 CPU-minutes (doc/failures.rst, 7.13). The shares
-of the benches were:
+The last clean-clone run of `.ci/run` on record (commit eba8b64, empty
+HOME, 8 cores) took 22 min 37 s wall and 152.0 CPU-minutes of user time
+(1.5 of system time), against the aims of 30 minutes and 150
+CPU-minutes, so the CPU time is 2.0 minutes over its aim. Its simulations
+and command benches ran for 153.0 minutes in all, read from the start and
+end of each run's log, which counts the waits of runs that shared the
+cores. A clean-clone run of commit 712f2db, whose circuit and benches are
+the same, took 160.9 CPU-minutes (23 min 46 s), so the figure varies by
+about 6% from run to run. The two stress benches, which run each VTUNE end
+from rest for 20 ns, take 31.1 of the bench-minutes, where the one stress
+bench of the run of a8a0fa3, which read 4 ns at one end, took 13.9. The
+shares of the benches were:
 
 | Configuration | Bench | Minutes | Share |
 |---|---|---|---|
-| vco12 | selftest, five corners | 31.1 | 20.6% |
-| vco12 | tune, five corners | 22.3 | 14.8% |
-| vco12_crossings | tune, four crossings | 17.9 | 11.9% |
-| vco12 | model, five corners | 16.0 | 10.6% |
-| vco12 | stress, with its post step | 11.7 | 7.8% |
-| vco12 | detect, 20 samples at typical and at slow_hot | 9.1 | 6.0% |
-| vco12 | startup | 8.2 | 5.5% |
-| vco12 | main | 7.7 | 5.1% |
-| vco12 | comparator, 20 samples | 7.3 | 4.8% |
-| vco12_crossings | detect, 20 samples | 4.7 | 3.1% |
-| vco12 | tail, idd and tanknoise | 4.4 | 2.9% |
-| vco_core | core bench, extraction, DRC and faults | 2.3 | 1.5% |
-| vco12_crossings | stress, with its post step | 2.2 | 1.5% |
-| cml_buffer, peak_detector, strongarm | block benches, DRC and faults | 1.9 | 1.3% |
-| vco12 | tail_fingers fault (pn) | 1.7 | 1.1% |
-| vco12 | flow | 1.1 | 0.7% |
-| vco12 | pn | 1.0 | 0.7% |
+| vco12 | selftest, five corners | 27.1 | 17.7% |
+| vco12 | tune, five corners | 20.8 | 13.6% |
+| vco12_crossings | tune, four crossings | 17.2 | 11.2% |
+| vco12 | model, five corners | 14.2 | 9.3% |
+| vco12 | stress, VTUNE 0.1 V, with its post step | 10.9 | 7.2% |
+| vco12 | stress_high, VTUNE 1.0 V, with its post step | 10.9 | 7.1% |
+| vco12 | detect, 20 samples at typical and at slow_hot | 8.3 | 5.4% |
+| vco12 | startup | 7.1 | 4.6% |
+| vco12 | comparator, 20 samples | 6.5 | 4.2% |
+| vco12 | main | 6.4 | 4.2% |
+| vco12_crossings | stress and stress_high, two crossings | 9.3 | 6.1% |
+| vco12_crossings | detect, 20 samples | 4.6 | 3.0% |
+| vco12 | tail, idd and tanknoise | 3.9 | 2.5% |
+| vco12 | tail_fingers fault (pn) | 1.8 | 1.2% |
+| vco_core | core bench and faults | 1.2 | 0.8% |
+| cml_buffer, peak_detector, strongarm | block benches and faults | 1.0 | 0.7% |
+| vco12 | flow | 0.9 | 0.6% |
+| vco12 | pn | 0.8 | 0.5% |
 | vco12 | logic and the sequencer_step fault | 0.0 | 0.0% |
 
 The self-test bench is the largest share. The detector's extraction
 holds 42 rppd body nodes that only capacitors reach, which cost it about
-a fifth of its time.
+a fifth of its time. The DRC, LVS and extraction of the drawn blocks are
+not in these minutes.
 
 `make crossings` runs `signoff run crossings/crossings.toml` outside CI.
 That configuration includes signoff/vco12_crossings.toml and adds the
