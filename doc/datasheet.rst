@@ -142,6 +142,13 @@ datasheet holds over them unless a row names one corner.
      - 
      - ps
 
+IREF must be on, and the tail bias line NBIAS settled, before EN rises.
+The start-up row holds from EN under that condition, which every bench
+applies by running IREF from time zero. NBIAS carries the 14.7 pF of its
+decoupling and the tail gates, which the 100 uA of IREF alone charges,
+so with IREF switched on together with EN, or the macro powered up with
+EN high, the start-up fails the 10 ns limit at slow_hot.
+
 RST_N must be high in normal mode, because THERM is held at code 0 while
 it is low. Process corners are those of the kit's models, with the
 passives and the npn13G2 taken at the worst-case or best-case corner

@@ -473,7 +473,8 @@ with its fix and the run that covers it.
 7. Findings on the running macro
 ================================
 
-The table gives a case found on the macro after the drawn blocks landed.
+The table gives the cases found on the macro after the drawn blocks
+landed.
 
 .. list-table::
    :header-rows: 1
@@ -490,3 +491,9 @@ The table gives a case found on the macro after the drawn blocks landed.
      - major
      - 14.7 pF on NBIAS; 40 um strip switches; 18 fF buffer coupling
      - From rest, both VTUNE ends: 1.465 V
+   * - 48
+     - Start-up was given from EN without saying that IREF must be on
+       first; switched on with EN, the start fails 10 ns at slow_hot.
+     - minor
+     - Section 3 of the datasheet states the condition
+     - Datasheet; every bench runs IREF from time zero
