@@ -4,11 +4,11 @@
 * ------------------------------------------------------------------------------
 
 * ADCW 0 has the least tank capacitance, so the highest tank resistance and
-* amplitude. The run starts from rest with EN low and goes on until the
-* swing has settled, because the largest swing can come in the first
-* nanoseconds after EN, while the tails leave triode and the varactor gates
-* recover from the step of the sources. The high VTUNE end is the
-* stress_high bench: the sequencer's Icarus engine runs once per process.
+* amplitude. The run starts from rest with EN low and goes on 19.5 ns past
+* EN, because the largest swing can come in the first nanoseconds, while
+* the tails leave triode, or late, while the varactor gates recover from
+* the step of the sources. The high VTUNE end is the stress_high bench,
+* since the sequencer's Icarus engine runs once per process.
 .param code = 0
 .param vtune = 0.1
 .param en_low = 0

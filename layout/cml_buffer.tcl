@@ -8,9 +8,9 @@
 # shared diffusion, so that each drain serves two fingers; six fingers of
 # 2 um need half the gate and drain connections of twelve of 1 um. C1 and
 # C2 are sized with the drawn gate wiring (see the schematic). M3 is one
-# device of 40 fingers. M4 is drawn as m units of
-# the core's mirror diode (four fingers of 2 um), so that the tail copies
-# the diode's geometry as well as its size. The resistors are straight
+# device of 40 fingers. M4 is drawn as m units of the core's mirror diode
+# (four fingers of 2 um), so that the tail copies the diode's geometry as
+# well as its size. The resistors are straight
 # bars, since a bend would add 2 w to the length that LVS reads.
 
 set size {

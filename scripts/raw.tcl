@@ -18,10 +18,12 @@ proc raw::read {path {wanted *}} {
     try {
         lassign [header $handle $path] names points format
         set columns {}
+        set column 0
         foreach name $names {
             if {$wanted eq "*" || [string tolower $name] in $wanted} {
-                lappend columns [lsearch -exact $names $name] $name
+                lappend columns $column $name
             }
+            incr column
         }
         if {$format eq "binary"} {
             set waves [binary_values $handle $path $names $points $columns]

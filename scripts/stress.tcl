@@ -216,7 +216,8 @@ proc stress::worst {devices waves} {
     set best {}
     set best_value -1.0
     set best_order 0
-    foreach pair [lsort -real -decreasing -index 0 [lsort -integer -index 1 $pairs]] {
+    # lsort is stable, so pairs of equal bound stay in device order
+    foreach pair [lsort -real -decreasing -index 0 $pairs] {
         lassign $pair bound order path model a b
         if {$bound < $best_value} { break }
         set point 0
