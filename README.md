@@ -175,37 +175,38 @@ plots under doc/, each stamped with its generator and commit.
 
 CI runs `.ci/run`, which installs its packages and calls `make test`.
 
-The last clean-clone run of `.ci/run` on record (commit eba8b64, empty
-HOME, 8 cores) took 22 min 37 s wall and 152.0 CPU-minutes of user time
-(1.5 of system time), against the aims of 30 minutes and 150
-CPU-minutes, so the CPU time is 2.0 minutes over its aim. Its simulations
-and command benches ran for 153.0 minutes in all, read from the start and
-end of each run's log, which counts the waits of runs that shared the
-cores. A clean-clone run of commit 712f2db, whose circuit and benches are
-the same, took 160.9 CPU-minutes (23 min 46 s), so the figure varies by
-about 6% from run to run. The two stress benches, which run each VTUNE end
-from rest for 20 ns, take 31.1 of the bench-minutes, where the one stress
-bench of the run of a8a0fa3, which read 4 ns at one end, took 13.9. The
-shares of the benches were:
+The last clean-clone run of `.ci/run` on record (commit 410f1b5, empty
+HOME, 8 cores) took 23 min 32 s wall and 156.9 CPU-minutes of user time
+(1.6 of system time), against the aims of 30 minutes and 150
+CPU-minutes, so the CPU time is 6.9 minutes over its aim. Its
+simulations and command benches ran for 158.1 minutes in all, read from
+the start and end of each run's log, which counts the waits of runs that
+shared the cores. Its figures are those of the run of eba8b64 above,
+which took 152.0 CPU-minutes (22 min 37 s), and a run of 712f2db, whose
+circuit and benches are the same, took 160.9 (23 min 46 s), so the figure
+varies by about 6% from run to run. The two stress benches, which run
+each VTUNE end from rest for 20 ns, take 32.9 of the bench-minutes, where
+the one stress bench of the run of a8a0fa3, which read 4 ns at one end,
+took 13.9. The shares of the benches were:
 
 | Configuration | Bench | Minutes | Share |
 |---|---|---|---|
-| vco12 | selftest, five corners | 27.1 | 17.7% |
-| vco12 | tune, five corners | 20.8 | 13.6% |
-| vco12_crossings | tune, four crossings | 17.2 | 11.2% |
-| vco12 | model, five corners | 14.2 | 9.3% |
-| vco12 | stress, VTUNE 0.1 V, with its post step | 10.9 | 7.2% |
-| vco12 | stress_high, VTUNE 1.0 V, with its post step | 10.9 | 7.1% |
-| vco12 | detect, 20 samples at typical and at slow_hot | 8.3 | 5.4% |
-| vco12 | startup | 7.1 | 4.6% |
-| vco12 | comparator, 20 samples | 6.5 | 4.2% |
-| vco12 | main | 6.4 | 4.2% |
-| vco12_crossings | stress and stress_high, two crossings | 9.3 | 6.1% |
-| vco12_crossings | detect, 20 samples | 4.6 | 3.0% |
-| vco12 | tail, idd and tanknoise | 3.9 | 2.5% |
-| vco12 | tail_fingers fault (pn) | 1.8 | 1.2% |
+| vco12 | selftest, five corners | 27.8 | 17.6% |
+| vco12 | tune, five corners | 20.9 | 13.2% |
+| vco12_crossings | tune, four crossings | 17.6 | 11.1% |
+| vco12 | model, five corners | 14.6 | 9.2% |
+| vco12 | stress_high, VTUNE 1.0 V, with its post step | 11.5 | 7.3% |
+| vco12 | stress, VTUNE 0.1 V, with its post step | 11.2 | 7.1% |
+| vco12_crossings | stress and stress_high, two crossings | 10.2 | 6.5% |
+| vco12 | detect, 20 samples at typical and at slow_hot | 9.2 | 5.8% |
+| vco12 | startup | 7.2 | 4.5% |
+| vco12 | comparator, 20 samples | 6.9 | 4.4% |
+| vco12 | main | 6.6 | 4.2% |
+| vco12_crossings | detect, 20 samples | 4.3 | 2.7% |
+| vco12 | tail, idd and tanknoise | 4.0 | 2.5% |
+| vco12 | tail_fingers fault (pn) | 2.2 | 1.4% |
 | vco_core | core bench and faults | 1.2 | 0.8% |
-| cml_buffer, peak_detector, strongarm | block benches and faults | 1.0 | 0.7% |
+| cml_buffer, peak_detector, strongarm | block benches and faults | 1.1 | 0.7% |
 | vco12 | flow | 0.9 | 0.6% |
 | vco12 | pn | 0.8 | 0.5% |
 | vco12 | logic and the sequencer_step fault | 0.0 | 0.0% |
